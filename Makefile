@@ -1,0 +1,46 @@
+# ==============================================================================
+#  Makefile  set-up, main job and tests
+# ==============================================================================
+
+PYTHON ?= python3
+CORNER ?= tt
+VENV   := .venv
+BIN    := $(VENV)/bin
+CONFIG := signoff/ebbcurrent.toml
+STAMP  := $(VENV)/.installed
+
+.PHONY: run test venv clean
+
+# ------------------------------------------------------------------------------
+#  Environment
+# ------------------------------------------------------------------------------
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(STAMP)
+
+# ------------------------------------------------------------------------------
+#  Main job
+# ------------------------------------------------------------------------------
+
+run: $(STAMP)
+	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
+# The tables are rebuilt from an empty cache, so sign-off judges a fresh build.
+test: $(STAMP)
+	$(BIN)/python -m pytest
+	rm -rf build/cache build/runs build/tables
+	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
+	$(BIN)/python -m ebbcurrent pending signoff/pending
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,181 @@
+# ==============================================================================
+#  devices.py  device sweeps into current and charge tables
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from . import spice
+from .tables import Table
+
+STEP = 0.025                           # V, grid step of both axes
+# The pfet gate lags its ramp by about 0.3 ps, so a 1 ps step left its gate
+# charge 0.36% short at VDD; 10 ps a step brings that under 0.05%.
+RAMP_PER_STEP = 10e-12                 # s, ramp time across one grid step
+SETTLE_STEPS = 18                      # grid steps of time between ramps
+
+
+def grid(vdd, step=STEP):
+    count = int(round(vdd / step)) + 1
+    if abs((count - 1) * step - vdd) > 1e-9:
+        raise ValueError(f"step {step} V does not divide VDD {vdd} V")
+    return np.linspace(0.0, vdd, count)
+
+
+# ------------------------------------------------------------------------------
+#  Ramp schedule
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Window:
+    ramped: str                        # "gate" or "drain"
+    level: float                       # V on the other terminal
+    start: float                       # s, ramp start
+    stop: float                        # s, ramp end
+
+
+def schedule(vdd, step=STEP):
+    """Gate ramps at every Vds row, then drain ramps at every Vgs level."""
+    axis = grid(vdd, step)
+    ramp = RAMP_PER_STEP * (len(axis) - 1)
+    settle = RAMP_PER_STEP * SETTLE_STEPS
+    points = {"gate": [(0.0, 0.0)], "drain": [(0.0, 0.0)]}
+    windows = []
+    now = 0.0
+    for ramped in ("gate", "drain"):
+        fixed = "drain" if ramped == "gate" else "gate"
+        for level in axis:
+            # Both terminals move, then hold still before the ramp.  A ramp that
+            # starts on the corner of the previous move picks up part of its
+            # current and was measured 0.3% low on the drain charge.
+            quiet = now + settle
+            start = quiet + settle
+            stop = start + ramp
+            points[fixed] += [(quiet, level), (stop, level)]
+            points[ramped] += [(quiet, 0.0), (start, 0.0), (stop, vdd)]
+            windows.append(Window(ramped, float(level), start, stop))
+            now = stop
+    end = now + settle
+    points["gate"].append((end, points["gate"][-1][1]))
+    points["drain"].append((end, points["drain"][-1][1]))
+    return windows, points, end
+
+
+def pwl_lines(points, pairs_per_line=6):
+    cleaned = []
+    for time, value in points:
+        if cleaned and abs(time - cleaned[-1][0]) < 1e-18:
+            cleaned[-1] = (time, value)
+        else:
+            cleaned.append((time, value))
+    text = [f"{time:.6e} {value:.6g}" for time, value in cleaned]
+    return "\n".join("+ " + "  ".join(text[index:index + pairs_per_line])
+                     for index in range(0, len(text), pairs_per_line))
+
+
+# ------------------------------------------------------------------------------
+#  Sweep job
+# ------------------------------------------------------------------------------
+
+def sweep_job(kind, corner_name, header):
+    chosen = spice.corner(corner_name)
+    vdd = chosen.vdd
+    windows, points, stop = schedule(vdd)
+    tmax = RAMP_PER_STEP / 2
+    if kind.polarity > 0:
+        rail, gate_nodes, drain_nodes = "0", "g s", "d s"
+        vgs_expr, vds_expr = "v(g)-v(s)", "v(d)-v(s)"
+    else:
+        rail, gate_nodes, drain_nodes = f"{vdd:g}", "s g", "s d"
+        vgs_expr, vds_expr = "v(s)-v(g)", "v(s)-v(d)"
+    deck = spice.render(
+        "device_sweep.sp",
+        model=kind.model, w_um=f"{kind.w_um:g}", l_um=f"{kind.l_um:g}", corner=corner_name,
+        model_header=header.rstrip(), rail=rail, params=kind.params,
+        gate_nodes=gate_nodes, drain_nodes=drain_nodes,
+        gate_pwl=pwl_lines(points["gate"]), drain_pwl=pwl_lines(points["drain"]),
+        vdd=f"{vdd:g}", step=f"{STEP:g}",
+        tstep=f"{tmax / 2:.4e}", tstop=f"{stop:.6e}", tmax=f"{tmax:.4e}",
+        vgs_expr=vgs_expr, vds_expr=vds_expr)
+    count = len(grid(vdd))
+    return spice.Job(name=f"sweep {kind.key} {corner_name}", deck=deck,
+                     outputs={"current.dat": count * count,
+                              "ramps.dat": len(windows) * count})
+
+
+# ------------------------------------------------------------------------------
+#  Table from the sweep
+# ------------------------------------------------------------------------------
+
+def _read(path, columns):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise spice.SimulationError(f"{path}: expected {columns} columns")
+    return data
+
+
+def _ramp_charge(time, current, dc_current, window, axis):
+    """Charge along one ramp at the grid voltages, zero at its start."""
+    margin = 1e-6 * (window.stop - window.start)
+    inside = (time >= window.start - margin) & (time <= window.stop + margin)
+    if np.count_nonzero(inside) < len(axis):
+        raise spice.SimulationError(f"ramp at {window.start:.4e} s has too few time points")
+    span = time[inside]
+    flow = current[inside] - dc_current
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span))])
+    times = window.start + (window.stop - window.start) * axis / axis[-1]
+    return np.interp(times, span, charge)
+
+
+def build_table(kind, corner_name, result, version):
+    chosen = spice.corner(corner_name)
+    axis = grid(chosen.vdd)
+    count = len(axis)
+    windows, _, _ = schedule(chosen.vdd)
+
+    current = _read(result.path("current.dat"), 2)
+    if len(current) != count * count:
+        raise spice.SimulationError(f"{result.path('current.dat')}: {len(current)} rows, "
+                                    f"{count * count} expected")
+    sweep_axis = current[:count, 0]
+    if not np.allclose(sweep_axis, axis, atol=1e-9):
+        raise spice.SimulationError(f"{result.path('current.dat')}: Vds axis does not match the grid")
+    ids = current[:, 1].reshape(count, count)
+
+    ramps = _read(result.path("ramps.dat"), 5)
+    time, vgs, vds, gate_current, drain_current = ramps.T
+
+    gate_charge = {"gate": np.zeros((count, count)), "drain": np.zeros((count, count))}
+    drain_charge = {"gate": np.zeros((count, count)), "drain": np.zeros((count, count))}
+    for window in windows:
+        index = int(round(window.level / STEP))
+        margin = 1e-6 * (window.stop - window.start)
+        inside = (time >= window.start - margin) & (time <= window.stop + margin)
+        if window.ramped == "gate":
+            spline = CubicSpline(axis, ids[:, index])
+            dc = spline(vgs[inside])
+            gate_charge["gate"][:, index] = _ramp_charge(time, gate_current, 0.0, window, axis)
+            drain_charge["gate"][:, index] = _ramp_charge(time, drain_current, dc, window, axis)
+        else:
+            spline = CubicSpline(axis, ids[index, :])
+            dc = spline(vds[inside])
+            gate_charge["drain"][index, :] = _ramp_charge(time, gate_current, 0.0, window, axis)
+            drain_charge["drain"][index, :] = _ramp_charge(time, drain_current, dc, window, axis)
+
+    # Vds ramp at Vgs = 0, then Vgs ramps; and the other way round for the drain
+    qg = gate_charge["drain"][0, :][None, :] + gate_charge["gate"]
+    qd = drain_charge["gate"][:, 0][:, None] + drain_charge["drain"]
+    qg_other = gate_charge["gate"][:, 0][:, None] + gate_charge["drain"]
+    qd_other = drain_charge["drain"][0, :][None, :] + drain_charge["gate"]
+    swing = max(np.ptp(qg), np.ptp(qd))
+    path_error = float(max(np.max(np.abs(qg - qg_other)), np.max(np.abs(qd - qd_other))) / swing)
+
+    record = {
+        "device": kind.model, "w_um": kind.w_um, "l_um": kind.l_um, "params": kind.params,
+        "polarity": kind.polarity, "corner": corner_name, "vdd": chosen.vdd,
+        "temp": chosen.temp, "cache_key": result.key, "ngspice": version,
+        "charge_path_error": path_error,
+    }
+    return Table(vgs=axis.copy(), vds=axis.copy(), ids=ids, qg=qg, qd=qd, record=record)

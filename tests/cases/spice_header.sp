@@ -1,0 +1,3 @@
+* small model header, section tt of the small library
+.lib "spice_library.lib" tt
+.temp 25

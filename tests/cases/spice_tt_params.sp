@@ -1,0 +1,2 @@
+* typical parameters
+.param tt_vto=0.45

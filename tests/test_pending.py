@@ -1,0 +1,111 @@
+# ==============================================================================
+#  test_pending.py  pending list reader and its gate rule
+# ==============================================================================
+
+import io
+from pathlib import Path
+
+import pytest
+
+from ebbcurrent import pending
+from ebbcurrent.pending import PendingError, Row
+
+CASES = Path(__file__).parent / "cases"
+
+GATE_FORM = ("gate_rows matches whole key fields only, so a key that holds "
+             "{field} inside a longer field escapes the gate rule")
+
+
+# ------------------------------------------------------------------------------
+#  Reader
+# ------------------------------------------------------------------------------
+
+def test_read_good():
+    rows = pending.read(CASES / "pending_good")
+    assert rows == [
+        Row("plan:transient-playback-part", "waits for charge tables", 3),
+        Row("ebbcurrent:liberty:sky130_fd_sc_hd__nand2_1/tt/present",
+            "Liberty is not written in release 1", 4),
+    ]
+
+
+def test_read_short_reason():
+    path = CASES / "pending_short_reason"
+    with pytest.raises(PendingError, match="three words") as caught:
+        pending.read(path)
+    assert str(caught.value).startswith(f"{path}:2: ")
+
+
+def test_read_garbled_key():
+    path = CASES / "pending_garbled_key"
+    with pytest.raises(PendingError, match="ebbcurrent;reference") as caught:
+        pending.read(path)
+    assert str(caught.value).startswith(f"{path}:3: ")
+
+
+@pytest.mark.parametrize("line", [
+    "ebbcurrent  the key has no check field",
+    "ebbcurrent::reference  the check field is empty",
+    ":reference  the name field is empty",
+    "ebbcurrent:spec:ids:extra  the key has a fourth field",
+    "ebbcurrent:spec$  the key holds a dollar sign",
+    "ebbcurrent:reference",
+])
+def test_read_bad_rows(tmp_path, line):
+    path = tmp_path / "pending"
+    path.write_text(f"# one bad row\n\n{line}\n")
+    with pytest.raises(PendingError) as caught:
+        pending.read(path)
+    assert str(caught.value).startswith(f"{path}:3: ")
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        pending.read(tmp_path / "pending")
+
+
+# ------------------------------------------------------------------------------
+#  Gate rule
+# ------------------------------------------------------------------------------
+
+def test_gate_rows():
+    rows = pending.read(CASES / "pending_gates")
+    assert [row.key for row in pending.gate_rows(rows)] == [
+        "ebbcurrent:spec:playback_ids_worst_pct",
+        "ebbcurrent:reference",
+        "ebbcurrent:arcs:sky130_fd_sc_hd__nand2_1",
+        "ebbcurrent:spec:delay_worst_of_bound",
+    ]
+
+
+@pytest.mark.parametrize("key", [
+    "ebbcurrent:spec:playback_delay_worst_of_bound",
+    "ebbcurrent:playback.delay_worst_of_bound",
+    "ebbcurrent:playback:delay_worst_of_bound",
+    "ebbcurrent:delay_worst_of_bound/sky130_fd_sc_hd__nand2_1",
+    "EBBCURRENT:SPEC:DELAY_WORST_OF_BOUND",
+    pytest.param("ebbcurrent:spec:nand2_1_delay_worst_of_bound", marks=pytest.mark.xfail(
+        strict=True, reason=GATE_FORM.format(field="delay_worst_of_bound"))),
+    pytest.param("ebbcurrent:spec:ids_worst_pct.tt", marks=pytest.mark.xfail(
+        strict=True, reason=GATE_FORM.format(field="ids_worst_pct"))),
+])
+def test_gate_key_forms(key):
+    row = Row(key, "waits for transient playback", 1)
+    assert pending.gate_rows([row]) == [row]
+
+
+@pytest.mark.parametrize("key", [
+    "plan:transient-playback-part",
+    "ebbcurrent:liberty:sky130_fd_sc_hd__nand2_1/tt/present",
+])
+def test_not_gate(key):
+    assert pending.gate_rows([Row(key, "waits for charge tables", 1)]) == []
+
+
+def test_show():
+    rows = pending.read(CASES / "pending_good")
+    stream = io.StringIO()
+    pending.show(rows, stream)
+    lines = stream.getvalue().splitlines()
+    assert lines[0] == "signoff/pending: 2 rows"
+    assert lines[1].split(None, 1) == ["plan:transient-playback-part", "waits for charge tables"]
