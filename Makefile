@@ -39,8 +39,11 @@ test: $(STAMP)
 	$(BIN)/python -m pytest
 	rm -rf build/cache build/runs build/tables
 	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
-	$(BIN)/python -m ebbcurrent pending signoff/pending
-	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG)
+	status=0; \
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG) || status=1; \
+	$(BIN)/python -m ebbcurrent pending signoff/pending --config $(CONFIG) \
+	    --report build/signoff/ebbcurrent/report.json || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -102,6 +102,13 @@ def _bench_environment():
     if not cells:
         raise SystemExit(f"bench: {netlist_path}: no cell in the netlist")
     corner_name = os.environ["SIGNOFF_CORNER"]
+    chosen = spice.corner(corner_name)
+
+    # tables were swept at the corner's own supply and temperature
+    for name, value in (("SIGNOFF_VDD", chosen.vdd), ("SIGNOFF_TEMP", chosen.temp)):
+        given = os.environ.get(name)
+        if given is None or abs(float(given) - value) > 1e-9:
+            raise SystemExit(f"bench: {name} is {given}, corner {corner_name} has {value:g}")
     return cells, corner_name, spice.model_header(corner_name)
 
 
@@ -129,9 +136,11 @@ def command_bench(arguments):
 def command_pending(arguments):
     rows = pending.read(arguments.path)
     pending.show(rows, sys.stdout)
-    gates = pending.gate_rows(rows)
-    for row in gates:
-        print(f"pending: {row.key} names an accuracy gate, which may never be pending",
+    gates = [row.key for row in pending.gate_rows(rows)]
+    if arguments.report:
+        gates += pending.pending_gate_items(arguments.report, arguments.config)
+    for name in gates:
+        print(f"pending: {name} is an accuracy gate, which may never be pending",
               file=sys.stderr)
     return 1 if gates else 0
 
@@ -150,6 +159,8 @@ def main(argv=None):
 
     listing = commands.add_parser("pending", help="print the pending list, fail on a gate row")
     listing.add_argument("path", nargs="?", default="signoff/pending")
+    listing.add_argument("--report", help="sign-off's report.json, whose open items are read too")
+    listing.add_argument("--config", default="signoff/ebbcurrent.toml")
     listing.set_defaults(handler=command_pending)
 
     arguments = parser.parse_args(argv)

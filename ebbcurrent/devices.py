@@ -110,7 +110,10 @@ def sweep_job(kind, corner_name, header):
 # ------------------------------------------------------------------------------
 
 def _read(path, columns):
-    data = np.loadtxt(path, skiprows=1)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: unreadable data file ({error})") from None
     if data.ndim != 2 or data.shape[1] != columns:
         raise spice.SimulationError(f"{path}: expected {columns} columns")
     return data

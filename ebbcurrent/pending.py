@@ -2,7 +2,9 @@
 #  pending.py  the list of unmet items and its gate rule
 # ==============================================================================
 
+import json
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +16,22 @@ GATE_FIELDS = {
     "paths_worst_pct",
     "reference", "kit_median",
     "arcs", "unseen_points",
+    "ecsm_playback_worst_of_bound", "playback_worst_of_bound",
+    "paths_wires_worst_pct",
 }
+
+# figures of the specification rows that are accuracy gates
+GATE_FIGURES = {
+    "playback.ids_worst_pct",
+    "playback.delay_worst_of_bound",
+    "ccs.rebuilt_worst_of_bound",
+    "paths.worst_pct",
+    "ecsm.playback_worst_of_bound",
+    "paths_wires.worst_pct",
+}
+
+# sign-off checks that judge accuracy on their own
+GATE_CHECKS = {"arcs", "reference"}
 
 
 class PendingError(ValueError):
@@ -54,9 +71,8 @@ def _fields(key):
 def gate_rows(rows):
     found = []
     for row in rows:
-        fields = _fields(row.key)
-        joined = {"_".join(fields[index:index + 2]) for index in range(len(fields) - 1)}
-        if GATE_FIELDS & (set(fields) | joined):
+        padded = "_" + "_".join(_fields(row.key)) + "_"
+        if any(f"_{name}_" in padded for name in GATE_FIELDS):
             found.append(row)
     return found
 
@@ -66,3 +82,51 @@ def show(rows, stream):
     width = max((len(row.key) for row in rows), default=0)
     for row in rows:
         print(f"  {row.key:{width}s}  {row.reason}", file=stream)
+
+
+# ------------------------------------------------------------------------------
+#  Sign-off report
+# ------------------------------------------------------------------------------
+
+def spec_figures(config_path):
+    """Row name to figure, over the configuration and what it includes."""
+    figures = {}
+    queue = [Path(config_path)]
+    while queue:
+        path = queue.pop()
+        if not path.is_file():
+            raise PendingError(f"{path}: configuration is missing")
+        try:
+            config = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{path}: unreadable configuration ({error})") from None
+        for row in config.get("spec", []):
+            figures[row["name"]] = row["figure"]
+        include = config.get("include", [])
+        queue += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+    return figures
+
+
+def pending_gate_items(report_path, config_path):
+    """Items that sign-off left open under a pending row although they are gates."""
+    path = Path(report_path)
+    if not path.is_file():
+        raise PendingError(f"{path}: sign-off report is missing")
+    try:
+        report = json.loads(path.read_text())
+        checks = report["checks"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise PendingError(f"{path}: unreadable sign-off report ({error})") from None
+
+    figures = spec_figures(config_path)
+    found = []
+    for check, result in checks.items():
+        for item in result.get("items", []):
+            if "pending" not in item:
+                continue
+            name = item.get("name", "")
+            if check in GATE_CHECKS:
+                found.append(f"{check}:{name}")
+            elif check == "spec" and figures.get(name) in GATE_FIGURES:
+                found.append(f"spec:{name} ({figures[name]})")
+    return found

@@ -74,6 +74,8 @@ def model_library(environ=os.environ):
 
 
 def model_header(corner_name, environ=os.environ):
+    chosen = corner(corner_name)
+
     # A sign-off bench runs exactly the models that sign-off chose.
     bench_header = environ.get("SIGNOFF_HEADER")
     if bench_header:
@@ -82,7 +84,6 @@ def model_header(corner_name, environ=os.environ):
             raise SimulationError(f"{path}: SIGNOFF_HEADER names no file")
         return path.read_text()
 
-    chosen = corner(corner_name)
     return (f'.lib "{model_library(environ)}" {chosen.section}\n'
             f".temp {chosen.temp:g}\n")
 
@@ -193,7 +194,7 @@ def _digest(text):
 
 
 def cache_key(job, version, header_models):
-    parts = [job.deck, version]
+    parts = [job.deck, version, " ".join(sorted(job.outputs))]
     parts += [_digest(Path(path).read_bytes()) for path in header_models]
     parts += [f"{name}\n{_digest(text)}" for name, text in sorted(job.inputs.items())]
     return _digest("\n".join(parts))
@@ -255,17 +256,20 @@ def _run_one(job, key, build):
     return folder, elapsed
 
 
-def _entry_valid(entry):
+def _entry_valid(entry, outputs=()):
     manifest = entry / "manifest.json"
     if not manifest.is_file():
         return False
     try:
         record = json.loads(manifest.read_text())
-        for name, digest in record["files"].items():
+        files = record["files"]
+        if any(name not in files for name in outputs):
+            return False
+        for name, digest in files.items():
             path = entry / name
             if not path.is_file() or _digest(path.read_bytes()) != digest:
                 return False
-    except (ValueError, KeyError, OSError):
+    except (ValueError, KeyError, OSError, TypeError, AttributeError):
         return False
     return True
 
@@ -287,7 +291,7 @@ def _store(key, job, folder, elapsed, build):
         os.rename(staging, entry)
     except OSError:
         shutil.rmtree(staging, ignore_errors=True)
-        if not _entry_valid(entry):
+        if not _entry_valid(entry, job.outputs):
             raise
     return entry
 
@@ -306,7 +310,7 @@ class Result:
 
 def _execute(job, key, build):
     entry = build / "cache" / key
-    if _entry_valid(entry):
+    if _entry_valid(entry, job.outputs):
         record = json.loads((entry / "manifest.json").read_text())
         return Result(job.name, key, entry, True, record.get("seconds", 0.0))
     folder, elapsed = _run_one(job, key, build)

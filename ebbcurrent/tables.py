@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,7 +39,8 @@ class Table:
             if not np.all(np.isfinite(array)):
                 raise TableError(f"{name} holds a value that is not finite")
         for axis in (self.vgs, self.vds):
-            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+            if (axis.ndim != 1 or len(axis) < 2 or not np.all(np.isfinite(axis))
+                    or np.any(np.diff(axis) <= 0)):
                 raise TableError("an axis is not strictly rising")
 
     def interpolator(self, name):
@@ -77,7 +79,7 @@ def load(path):
         with np.load(path, allow_pickle=False) as data:
             arrays = {name: data[name] for name in ("vgs", "vds") + QUANTITIES}
             record = json.loads(str(data["record"]))
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: unreadable table file ({error})") from None
     return Table(record=record, **arrays)
 

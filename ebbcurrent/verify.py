@@ -115,7 +115,10 @@ def worst_point(points):
 
 
 def _read(path, rows):
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: unreadable data file ({error})") from None
     if data.shape != (rows, 3):
         raise spice.SimulationError(f"{path}: {data.shape} values, ({rows}, 3) expected")
     return data

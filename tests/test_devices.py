@@ -47,15 +47,16 @@ def _kinds_at_042():
 
 
 def _transient_job(kind, header, vdd):
-    # gate ramp 0.5 to 1.5 ns at Vds = 0, drain ramp 2.5 to 3.5 ns with the gate off
+    # Gate ramp at Vds = 0, drain ramp with the gate off, and with the gate on a
+    # drain ramp down and up, whose DC current cancels in the difference.
     if kind.polarity > 0:
         rail = 0.0
-        gate = "0 0 0.5n 0 1.5n {v} 2n {v} 2.2n 0 4n 0"
-        drain = "0 0 2.5n 0 3.5n {v} 4n {v}"
+        gate = "0 0 0.5n 0 1.5n {v} 2n {v} 2.2n 0 3.6n 0 3.8n {v}"
+        drain = "0 0 2.5n 0 3.5n {v} 4n {v} 4.2n 0 4.5n 0 4.7n {v}"
     else:
         rail = vdd
-        gate = "0 {v} 0.5n {v} 1.5n 0 2n 0 2.2n {v} 4n {v}"
-        drain = "0 {v} 2.5n {v} 3.5n 0 4n 0"
+        gate = "0 {v} 0.5n {v} 1.5n 0 2n 0 2.2n {v} 3.6n {v} 3.8n 0"
+        drain = "0 {v} 2.5n {v} 3.5n 0 4n 0 4.2n {v} 4.5n {v} 4.7n 0"
     deck = Template((CASES / "charge_transient.sp").read_text()).substitute(
         model_header=header.rstrip(), rail=f"{rail:g}", model=kind.model, params=kind.params,
         gate_pwl=gate.format(v=f"{vdd:g}"), drain_pwl=drain.format(v=f"{vdd:g}"))
@@ -67,7 +68,7 @@ def _read_charges(path):
     for line in Path(path).read_text().splitlines():
         name, value = line.split()
         values[name] = float(value)
-    assert set(values) == {"gate_charge", "drain_charge"}
+    assert set(values) == {"gate_charge", "drain_charge", "drain_down", "drain_up"}
     return values
 
 
@@ -88,8 +89,19 @@ def test_stored_charge_swing_matches_transient_integral(tmp_path, monkeypatch):
         # the table stores source-referred magnitudes, so a pfet's charges change sign
         gate_swing = kind.polarity * measured["gate_charge"]
         drain_swing = kind.polarity * measured["drain_charge"]
-        assert gate_swing > 0 and drain_swing > 0
-        assert table.qg[-1, 0] - table.qg[0, 0] == pytest.approx(gate_swing, rel=0.01)
-        assert table.qd[0, -1] - table.qd[0, 0] == pytest.approx(drain_swing, rel=0.01)
+        on_swing = kind.polarity * 0.5 * (measured["drain_up"] - measured["drain_down"])
+        assert gate_swing > 0 and drain_swing > 0 and on_swing > 0
+        assert table.qg[-1, 0] - table.qg[0, 0] == pytest.approx(gate_swing, rel=0.005)
+        assert table.qd[0, -1] - table.qd[0, 0] == pytest.approx(drain_swing, rel=0.005)
+
+        # with the gate on, the stored charge rests on the DC subtraction
+        assert table.qd[-1, -1] - table.qd[-1, 0] == pytest.approx(on_swing, rel=0.01)
         assert table.record["charge_path_error"] < 0.02
         assert np.all(np.diff(table.ids[-1, :]) >= 0)
+
+
+def test_grid_follows_the_corner_supply():
+    for vdd, count in ((1.6, 65), (1.8, 73), (1.95, 79)):
+        axis = devices.grid(vdd)
+        assert len(axis) == count
+        assert axis[-1] == pytest.approx(vdd)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import io
+import json
 from pathlib import Path
 
 import pytest
@@ -11,10 +12,6 @@ from ebbcurrent import pending
 from ebbcurrent.pending import PendingError, Row
 
 CASES = Path(__file__).parent / "cases"
-
-GATE_FORM = ("gate_rows matches whole key fields only, so a key that holds "
-             "{field} inside a longer field escapes the gate rule")
-
 
 # ------------------------------------------------------------------------------
 #  Reader
@@ -84,10 +81,8 @@ def test_gate_rows():
     "ebbcurrent:playback:delay_worst_of_bound",
     "ebbcurrent:delay_worst_of_bound/sky130_fd_sc_hd__nand2_1",
     "EBBCURRENT:SPEC:DELAY_WORST_OF_BOUND",
-    pytest.param("ebbcurrent:spec:nand2_1_delay_worst_of_bound", marks=pytest.mark.xfail(
-        strict=True, reason=GATE_FORM.format(field="delay_worst_of_bound"))),
-    pytest.param("ebbcurrent:spec:ids_worst_pct.tt", marks=pytest.mark.xfail(
-        strict=True, reason=GATE_FORM.format(field="ids_worst_pct"))),
+    "ebbcurrent:spec:nand2_1_delay_worst_of_bound",
+    "ebbcurrent:spec:ids_worst_pct.tt",
 ])
 def test_gate_key_forms(key):
     row = Row(key, "waits for transient playback", 1)
@@ -109,3 +104,49 @@ def test_show():
     lines = stream.getvalue().splitlines()
     assert lines[0] == "signoff/pending: 2 rows"
     assert lines[1].split(None, 1) == ["plan:transient-playback-part", "waits for charge tables"]
+
+
+# ------------------------------------------------------------------------------
+#  Sign-off report
+# ------------------------------------------------------------------------------
+
+def _report(tmp_path, checks):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": checks}))
+    return path
+
+
+def _item(name, open_row=True):
+    item = {"name": name, "status": "fail", "text": "over its limit"}
+    if open_row:
+        item["pending"] = "held open by a wildcard row"
+    return item
+
+
+def test_report_gate_row_named_unlike_its_figure_is_found(tmp_path):
+    report = _report(tmp_path, {"spec": {"items": [_item("playback_ids")]}})
+    found = pending.pending_gate_items(report, CASES / "pending_config.toml")
+    assert found == ["spec:playback_ids (playback.ids_worst_pct)"]
+
+
+def test_report_open_row_that_is_no_gate_passes(tmp_path):
+    report = _report(tmp_path, {"spec": {"items": [_item("scaling"), _item("playback_ids", False)]}})
+    assert pending.pending_gate_items(report, CASES / "pending_config.toml") == []
+
+
+@pytest.mark.parametrize("check", ["arcs", "reference"])
+def test_report_open_accuracy_check_is_found(tmp_path, check):
+    report = _report(tmp_path, {check: {"items": [_item("sky130_fd_sc_hd__nand2_1/tt")]}})
+    assert pending.pending_gate_items(report, CASES / "pending_config.toml") == [
+        f"{check}:sky130_fd_sc_hd__nand2_1/tt"]
+
+
+def test_report_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        pending.pending_gate_items(tmp_path / "none.json", CASES / "pending_config.toml")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(PendingError, match="unreadable"):
+        pending.pending_gate_items(garbled, CASES / "pending_config.toml")
+    with pytest.raises(PendingError, match="configuration is missing"):
+        pending.pending_gate_items(_report(tmp_path, {}), tmp_path / "none.toml")

@@ -349,9 +349,6 @@ def test_damaged_manifest_is_a_miss(fake, tmp_path, manifest):
     assert json.loads(path.read_text())["name"] == "stub"
 
 
-@pytest.mark.xfail(strict=True, reason="spice._entry_valid catches only ValueError, KeyError "
-                   "and OSError, so a manifest that parses to a list raises TypeError "
-                   "instead of counting as a miss")
 def test_manifest_of_wrong_form_is_a_miss(fake, tmp_path):
     first = run_stub(tmp_path)
     first.path("manifest.json").write_text("[]\n")

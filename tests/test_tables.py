@@ -151,9 +151,6 @@ def test_axis_not_rising(axis):
         make_table(vgs=axis)
 
 
-@pytest.mark.xfail(strict=True, reason="Table.__post_init__ tests the axes only with "
-                   "np.diff(axis) <= 0, which is False for NaN, so an axis holding NaN "
-                   "is accepted")
 def test_axis_nan():
     with pytest.raises(TableError):
         make_table(vgs=np.array([0.0, np.nan, 0.5, 1.2]))
@@ -225,9 +222,6 @@ def test_load_value_not_finite(tmp_path):
         tables.load(path)
 
 
-@pytest.mark.xfail(strict=True, reason="tables.load catches OSError, KeyError and ValueError "
-                   "but not zipfile.BadZipFile, so a truncated .npz escapes as BadZipFile "
-                   "rather than TableError")
 def test_load_truncated(tmp_path):
     path = tmp_path / "truncated.npz"
     tables.save(make_table(), path)

@@ -170,7 +170,7 @@ def test_playback_short_file(tmp_path, name, half_rows, drawn_rows):
 def test_playback_missing_file(tmp_path, name):
     result = write_data(tmp_path)
     (tmp_path / name).unlink()
-    with pytest.raises(OSError, match=name):
+    with pytest.raises(spice.SimulationError, match=name):
         verify.playback_dc_points(KIND, "tt", result)
 
 
@@ -184,9 +184,6 @@ def test_playback_garbled_file(tmp_path, name):
         verify.playback_dc_points(KIND, "tt", result)
 
 
-@pytest.mark.xfail(strict=True, reason="verify._read passes numpy's ValueError through for a "
-                   "garbled data file, so the message lacks the file name and cli.main, which "
-                   "catches SimulationError, ends in a traceback")
 def test_playback_garbled_file_named(tmp_path):
     result = write_data(tmp_path)
     path = tmp_path / "drawn.dat"

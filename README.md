@@ -1,0 +1,44 @@
+# ebbcurrent
+
+ebbcurrent characterises the sky130_fd_sc_hd standard cells with ngspice 45. It reads the kit's SPICE netlists, sweeps every transistor that the cells hold into current and terminal-charge tables, proves the tables by playing them back in ngspice, fits first-order delay parameters to them and, from Release 2, writes Liberty timing in NLDM and CCS form. Every number that it writes comes from its own ngspice runs.
+
+## 1 Design
+
+The flow runs in stages that hand files to each other under `build/`. The stages built so far are listed below.
+
+| Stage | Reads | Writes | Module |
+|---|---|---|---|
+| Inventory | the kit's cell netlists | distinct devices (model, W and L in um, parameter text as written) | `ebbcurrent.netlist` |
+| Device sweeps | device list | `build/tables/CORNER/MODEL_wW_lL.npz` | `ebbcurrent.devices`, `ebbcurrent.tables` |
+| DC playback | tables | worst current error of table2D sources at unsampled bias | `ebbcurrent.verify` |
+
+Every simulation goes through one runner (`ebbcurrent.spice`). Decks are templates under `ebbcurrent/decks/`, filled with `string.Template`, and each deck holds a whole table. Results are cached under `build/cache/KEY/`, where the key is the SHA-256 of the rendered deck, the ngspice version (the `ngspice-NN` of `ngspice --version`) and the digests of every model file that the header reaches. Runs go to a pool of two joblib workers, one run folder each, with ngspice held to one thread. A run that exits non-zero, prints an error line or leaves a data file missing or short raises `SimulationError`, and nothing is defaulted.
+
+The project's own decks load `libs.tech/combined/sky130.lib.spice` at the corner's section and set `.temp` to the corner's temperature. Under a sign-off bench the text of `$SIGNOFF_HEADER` takes the place of both lines.
+
+### 1.1 Device tables
+
+Each distinct (model, W, L) is swept once per corner with the body at its rail. One deck runs the 73 by 73 DC sweep of Vds over Vgs (0 to VDD in 25 mV steps) and one transient of gate ramps at every Vds row and drain ramps at every Vgs level. Terminal charge is the integral of the gate and drain source currents along those ramps, less the DC current of the same deck, so it holds the overlap and junction charge. A pfet is swept with its source and body at VDD and stored in source-referred magnitudes, with polarity -1 in the file's record.
+
+### 1.2 Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not ship. It reads `signoff/ebbcurrent.toml`, runs the project's benches (`python -m ebbcurrent bench NAME`) under its own model header and judges the specification rows. Only a last line of `SIGNOFF PASS` counts as signed off. Items not met or not built yet stand in `signoff/pending`, one row each with its reason.
+
+## 2 Set-up
+
+The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds `sky130A`.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| signoff | sign-off of the benches and specification rows |
+| Python 3.11 or later with venv | the package and its tests |
+
+Two commands do the whole set-up:
+
+```
+make run     # installs into .venv and runs the main job at tt
+make test    # unit tests, a build from an empty cache, the pending list and sign-off
+```
+
+`make test` fails when sign-off fails or when a row of `signoff/pending` names an accuracy gate.
