@@ -1,0 +1,190 @@
+=============================
+ebbcurrent design review table
+=============================
+
+1 Method
+========
+
+The plan was reviewed once before any design work, and each later change to it was reviewed once by a reviewer who saw only the requirements and the change. A finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that holds it is named.
+
+2 Review of the plan
+====================
+
+The findings of the review of the plan are listed below, numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Charge tables held intrinsic charge only
+     - BSIM4 qg on nfet_01v8 W 0.42 at Vds = 0 swings 0.763 fF/um while the gate draws 1.256 fF/um, and qd does not move with the gate off
+     - serious
+     - Terminal charge from quasi-static ramps of the gate and drain sources in the sweep deck, less the DC current of the same deck
+     - ``tests/test_devices.py::test_stored_charge_swing_matches_transient_integral`` (n and p, gate swing, gate-off and gate-on drain swing); the hand-value rows wait in ``plan:fits:cg_hand_ratio``
+   * - 2
+     - Writer faults never reached the Liberty read by the benches
+     - Sign-off plants a patch in a copy that keeps the Liberty already built
+     - serious
+     - Each writer fault names build = "make lib"
+     - ``plan:fault:ccs_sign_flipped``, ``plan:fault:receiver_halves_exchanged``
+   * - 3
+     - The n and p swap fault crashed
+     - A swapped lookup asks for tables that do not exist
+     - serious
+     - The patch exchanges the arrays of the two W 0.42 tables after loading and keeps their records
+     - ``plan:fault:np_tables_swapped``
+   * - 4
+     - Release 1 named a Liberty that does not exist
+     - Sign-off's model checks stop with no lib in any corner
+     - serious
+     - ``models.no_liberty`` with its reason, and no lib named
+     - ``signoff run signoff/ebbcurrent.toml`` in ``make test``
+   * - 5
+     - The cache key took no ngspice version
+     - The first line of ``ngspice --version`` is the same for every build
+     - serious
+     - The key takes the ``ngspice-NN`` match and raises when there is none
+     - ``tests/test_spice.py`` (real banner, stubbed banner of another version, banner with no version)
+   * - 6
+     - Own runs ran at 27 C
+     - A deck with only the .lib line runs at 27 C
+     - minor
+     - The own header carries ``.temp`` of the corner
+     - ``tests/test_spice.py`` (rendered header holds ``.temp 25``)
+   * - 7
+     - Yosys could not map with the release cells
+     - ABC finds no NAND2 or AND2 in the six cells
+     - serious
+     - nand2_1 joins the library; fa_1 is instantiated and marked dont_use
+     - ``plan:mapping:yosys``
+   * - 8
+     - First-order limits could not be met on a clean build
+     - The 11-stage ring has tau_p 29.2 ps against an estimate of 8.3 to 13 ps
+     - serious
+     - Full terminal charge; ring error printed as a stretch row; ring checked against one loaded stage; step rows at 25% and 35% per edge
+     - ``plan:ring:tau``, ``plan:ring:stage_check_pct``, ``plan:fits:de_step_worst_pct``, ``plan:fits:avg_step_worst_pct``
+   * - 9
+     - CI budget was short by half
+     - 39 arc states with a midpoint pass and about 70 sign-off decks
+     - serious
+     - Centre midpoints only and a budget from measured costs
+     - CI time printed by ``.ci/run`` for each step; the Release 3 share stays open in ``plan:release3:budget``
+   * - 10
+     - A fixed 20 ps time step missed the arc bound
+     - fa_1 A to SUM at 10 ps and 0.5 fF gives 26.1 ps of slew at 20 ps against 18.0 ps
+     - serious
+     - The maximum step is one twentieth of the shorter of the input ramp and the expected output transition
+     - ``tests/test_step.py::test_step_rule_matches_a_quarter_step`` on that point (rule 17.97 ps, quarter step 17.95 ps, fixed 20 ps 26.12 ps)
+   * - 11
+     - The committed Liberty was the whole library
+     - 39 arc states with current vectors come to 2 to 5 MB
+     - serious
+     - Only a clkinv_8 sample is committed and held by ``[[rebuilt]]``
+     - ``plan:liberty:writer``
+   * - 12
+     - The receiver pin count was wrong
+     - The six cells have 15 input pins
+     - minor
+     - With nand2_1 the count is 17
+     - none needed
+
+3 Review of the Release 1 spine and the second set of cases
+===========================================================
+
+The changes reviewed were the charge extraction, the pfet orientation, the DC playback, the playback bench, the pending-list rule and the rules proposed for the cases of the second review of the plan. The reviewer ran ngspice and sign-off on cases of its own. Its findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pending-list check could be passed by a wildcard row
+     - A row ``ebbcurrent:spec:*`` left a failing gate row open, and sign-off ended OPEN with exit 0, because the check read only the keys of ``signoff/pending``
+     - serious
+     - ``make test`` also reads sign-off's ``report.json`` and fails on any open item that is a spec row with a gate figure or an item of the arcs or reference checks; a gate name inside a longer key field is caught too
+     - ``tests/test_pending.py`` (gate row named unlike its figure, arcs and reference items, a missing or garbled report)
+   * - 2
+     - ss and ff rows added now would break Release 1
+     - With ss and ff corners the playback bench runs at corners with no tables and the gate fails
+     - serious
+     - No corner is added before its tables; the Release 3 corners stand under own keys
+     - ``plan:release3:corners``
+   * - 3
+     - The table check fails on extracted netlists
+     - With ``parasitics = "c"`` the bench netlist holds 63 distinct parameter texts, and the gate-off drain charge with ``ad``/``as`` given is 0.717 fF/um against 0.396 fF/um
+     - serious (Release 3)
+     - Tables for extracted netlists will be keyed by model and the full parameter text, one deck for each distinct text
+     - ``plan:release3:extracted``
+   * - 4
+     - The proposed ss and ff budget does not fit 60 minutes
+     - 17 minutes remain after Release 2; cells, sweeps and benches at two corners need at least 23
+     - serious
+     - Left open: the sample of cells will be cut until the total fits, and rows that do not vary with the corner get ``corners = ["tt"]``
+     - ``plan:release3:budget``
+   * - 5
+     - One state per pair would leave fa_1 incomplete at ss and ff
+     - A to SUM kept as positive_unate with ``!B&!CIN`` has no arc from a rising A to a falling SUM
+     - serious
+     - Dropped: every state of a cell is kept at every corner, and the sample shrinks by cells instead
+     - ``plan:release3:budget``
+   * - 6
+     - The proposed wire bounds cannot be met as the lecture defines them
+     - A ladder estimate of 0.69 tau_DN misses ngspice by 7 to 9%; 0.69 Elmore on a near sink of a skewed tree is 108% high
+     - minor (Release 4)
+     - No limit is set for the wire estimates until the estimates and the trees are defined; the bound will come from the known error, as for the step rows
+     - ``plan:release4:wire-estimates``
+   * - 7
+     - Nothing checked the DC subtraction of the charge
+     - An off-by-one Vgs row gives a Qd error of 0.266 fC at Vgs = VDD, which the gate-off swing and the DC playback do not see
+     - minor
+     - A gate-on drain swing from a separate transient, ramped down and up so that the DC current cancels, and a bound of 2% on ``charge_path_error``
+     - ``tests/test_devices.py::test_stored_charge_swing_matches_transient_integral`` (gate-on swing 0.40406 fC stored against 0.40385 fC on nfet W 0.42)
+   * - 8
+     - The grid was fixed to 1.8 V in the text
+     - 73 points hold only at 1.8 V; at 1.95 V a 25 mV grid needs 79
+     - minor
+     - The grid runs from 0 to the corner's VDD, and the bench refuses a ``SIGNOFF_VDD`` or ``SIGNOFF_TEMP`` that differs from the corner's
+     - ``tests/test_devices.py::test_grid_follows_the_corner_supply``
+
+4 Cases of the second review of the plan
+========================================
+
+The four cases were read from the plan and the specification. Each is entered below with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 20 46
+
+   * - No
+     - Case
+     - Outcome
+     - Rule and place
+   * - 1
+     - Releases 3 and 4 have no rows
+     - not built yet
+     - Rows for extracted netlists (kit median at most 10%), ss and ff corners, ECSM playback (at most 1 of max(5%, 2 ps)), SPEF read-back, wire estimates and timed paths with wires (at most 10%) stand in ``signoff/pending``. ECSM playback and timed paths with wires are accuracy gates, so their figures are in the gate rule of ``make test``.
+   * - 2
+     - A CCS waveform that never crosses its threshold can pass
+     - not built yet
+     - A missing crossing gets a ratio of 1000 whatever the sign or size of the simulated delay, tested at 1.5 ps and -30 ps (``plan:ccs:rebuild``). The reviewer's reasoning agrees that the old rule passes the 1.5 ps case at 0.75.
+   * - 3
+     - Timed paths compare OpenSTA's worst state with an arbitrary state
+     - not built yet
+     - One sensitising primary-input vector a path, applied with ``set_case_analysis`` in OpenSTA and as DC levels in ngspice; a false path is printed and replaced by the next, and the check fails when too few true paths remain (``plan:paths:timed``).
+   * - 4
+     - The ss and ff sample takes CI past 60 minutes
+     - still open (and listed)
+     - The arithmetic holds: 46 states at two corners add about 19 minutes to 43. A first fix (fewer fa_1 states) was found to leave fa_1 incomplete, so it was dropped; the sample will shrink by cells and the total will be stated with the repeated grid passes, sweeps and benches (``plan:release3:budget``).
