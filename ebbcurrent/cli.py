@@ -6,15 +6,18 @@ import argparse
 import os
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import devices, netlist, pending, spice, tables, verify
+from . import devices, fits, netlist, pending, spice, tables, verify
+
+REPORTS = "reports"
 
 
 # ------------------------------------------------------------------------------
-#  Stages
+#  Tables
 # ------------------------------------------------------------------------------
 
 def sweep_tables(kinds, corner_name, header, build):
@@ -28,7 +31,8 @@ def sweep_tables(kinds, corner_name, header, build):
 
 
 def load_tables(kinds, corner_name, build):
-    loaded = []
+    """Tables of the kinds by key, each held to the netlist that names it."""
+    loaded = {}
     for kind in kinds:
         table = tables.load(tables.table_path(build, corner_name, kind.key))
         for name, value in (("device", kind.model), ("params", kind.params),
@@ -36,20 +40,101 @@ def load_tables(kinds, corner_name, build):
             if table.record.get(name) != value:
                 raise tables.TableError(f"{kind.key}: table holds {name} "
                                         f"{table.record.get(name)!r}, netlist gives {value!r}")
-        loaded.append(table)
+        loaded[kind.key] = table
     return loaded
 
 
-def playback_dc(kinds, corner_name, header, build):
-    loaded = load_tables(kinds, corner_name, build)
-    jobs = [verify.playback_dc_job(kind, table, corner_name, header)
-            for kind, table in zip(kinds, loaded)]
-    results = spice.run_jobs(jobs, header, build)
-    worst = {}
-    for kind, result in zip(kinds, results):
-        worst[kind.key] = verify.worst_point(verify.playback_dc_points(kind, corner_name, result))
-    return worst
+# ------------------------------------------------------------------------------
+#  Checks
+# ------------------------------------------------------------------------------
 
+@dataclass
+class Checks:
+    figures: dict = field(default_factory=dict)
+    dc_worst: dict = field(default_factory=dict)
+    transient_worst: object = None
+    fits: list = field(default_factory=list)
+    spreads: dict = field(default_factory=dict)
+    steps: list = field(default_factory=list)
+    hand: list = field(default_factory=list)
+
+
+def _settle(device_fits):
+    """Settling time of the slowest test inverter into the step load."""
+    slowest = max(fit.r_differential for fit in device_fits)
+    return slowest, 12 * slowest * (verify.STEP_LOAD + 5e-15)
+
+
+def run_checks(kinds, corner_name, header, build, playback=True, fitting=True):
+    loaded = load_tables(kinds, corner_name, build)
+    checks = Checks()
+    checks.fits = [fits.fit_device(kind.key, loaded[kind.key], verify.STEP_LOAD) for kind in kinds]
+    slowest, settle = _settle(checks.fits)
+    pairs = verify.pairings(kinds)
+
+    jobs = []
+    if playback:
+        jobs += [verify.playback_dc_job(kind, loaded[kind.key], corner_name, header) for kind in kinds]
+        transient_job, transient_names = verify.playback_tran_job(pairs, loaded, corner_name, header,
+                                                                  slowest)
+        jobs.append(transient_job)
+    if fitting:
+        jobs += [verify.inverter_step_job(pairs, corner_name, header, settle),
+                 verify.model_card_job(kinds, corner_name, header)]
+    results = spice.run_jobs(jobs, header, build)
+
+    if playback:
+        for kind, result in zip(kinds, results):
+            checks.dc_worst[kind.key] = verify.worst_point(
+                verify.playback_dc_points(kind, corner_name, result))
+        transient = verify.playback_tran_points(pairs, results[len(kinds)], transient_names)
+        checks.transient_worst = max(transient, key=lambda point: point.ratio)
+        checks.figures["playback.ids_worst_pct"] = max(
+            point.error_pct for point in checks.dc_worst.values())
+        checks.figures["playback.delay_worst_of_bound"] = checks.transient_worst.ratio
+
+    if fitting:
+        step_result, card_result = results[-2:]
+        _fit_checks(checks, kinds, loaded, pairs, step_result, card_result)
+    return checks
+
+
+def _fit_checks(checks, kinds, loaded, pairs, step_result, card_result):
+    # scaling law
+    checks.spreads = fits.scaling_spreads(checks.fits)
+    checks.figures["fits.scaling_spread_pct"] = max(
+        value for spread in checks.spreads.values() for value in spread.values())
+
+    # gate capacitance against the model card
+    ratios = {1: [], -1: []}
+    for index, (kind, fit) in enumerate(zip(kinds, checks.fits)):
+        card = verify.read_card(card_result.path(f"card{index}.txt"))
+        hand = fits.hand_gate_capacitance(card["toxe"], card["dlc"], card["cgso"], card["cgdo"],
+                                          kind.l_um)
+        ratio = fit.cg_strong_per_um / hand
+        ratios[kind.polarity].append(ratio)
+        checks.hand.append((kind.key, card, hand, fit.cg_strong_per_um, ratio))
+    checks.figures["fits.cg_hand_ratio_n"] = verify.worst_ratio(ratios[1])
+    checks.figures["fits.cg_hand_ratio_p"] = verify.worst_ratio(ratios[-1])
+
+    # first-order delay against the step responses, edge by edge
+    delays = verify.step_delays(pairs, step_result)
+    for index, (nfet, pfet) in enumerate(pairs):
+        for edge, driver, other in (("fall", nfet, pfet), ("rise", pfet, nfet)):
+            table, partner = loaded[driver.key], loaded[other.key]
+            measured = delays[index][edge]
+            differential = fits.tau_differential(table, verify.STEP_LOAD, partner)
+            average = fits.tau_average(table, verify.STEP_LOAD, partner)
+            checks.steps.append((nfet.key, pfet.key, edge, measured, differential, average,
+                                 fits.error_pct(differential, measured),
+                                 fits.error_pct(average, measured)))
+    checks.figures["fits.de_step_worst_pct"] = max(step[6] for step in checks.steps)
+    checks.figures["fits.avg_step_worst_pct"] = max(step[7] for step in checks.steps)
+
+
+# ------------------------------------------------------------------------------
+#  Printing
+# ------------------------------------------------------------------------------
 
 def _print_inventory(kinds):
     print(f"{'model':32s} {'W um':>6s} {'L um':>6s} {'instances':>9s}")
@@ -57,21 +142,67 @@ def _print_inventory(kinds):
         print(f"{kind.model:32s} {kind.w_um:6.3g} {kind.l_um:6.3g} {len(kind.instances):9d}")
 
 
-def _print_playback(worst):
-    print(f"{'device':44s} {'Vgs V':>7s} {'Vds V':>7s} {'spice A':>11s} {'table A':>11s} {'error %':>8s}")
-    for key, point in worst.items():
-        print(f"{key:44s} {point.vgs:7.4f} {point.vds:7.4f} {point.spice_a:11.4e} "
-              f"{point.table_a:11.4e} {point.error_pct:8.3f}")
+def _print_checks(checks, stream=sys.stdout):
+    def line(text=""):
+        print(text, file=stream)
+
+    if checks.dc_worst:
+        line(f"{'DC playback, worst point':44s} {'Vgs V':>7s} {'Vds V':>7s} {'spice A':>11s} "
+             f"{'table A':>11s} {'error %':>8s}")
+        for key, point in checks.dc_worst.items():
+            line(f"{key:44s} {point.vgs:7.4f} {point.vds:7.4f} {point.spice_a:11.4e} "
+                 f"{point.table_a:11.4e} {point.error_pct:8.3f}")
+        worst = checks.transient_worst
+        line(f"transient playback worst: pair {worst.pair} {worst.edge}, slew {worst.slew * 1e12:.0f} ps, "
+             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_s * 1e12:.2f} ps, "
+             f"table {worst.table_s * 1e12:.2f} ps, ratio {worst.ratio:.3f}")
+    if checks.fits:
+        line()
+        line(f"{'device fit':42s} {'edge':>4s} {'Ravg ohm':>9s} {'Rde ohm':>9s} {'Cg fF/um':>9s} "
+             f"{'Cd fF/um':>9s} {'Cgg fF/um':>9s}")
+        for fit in checks.fits:
+            line(f"{fit.key:42s} {fit.edge:>4s} {fit.r_average:9.0f} {fit.r_differential:9.0f} "
+                 f"{fit.cg_per_um * 1e15:9.4f} {fit.cd_per_um * 1e15:9.4f} "
+                 f"{fit.cg_strong_per_um * 1e15:9.4f}")
+    if checks.hand:
+        line()
+        line(f"{'gate capacitance, strong inversion':42s} {'hand':>8s} {'table':>8s} {'ratio':>7s}")
+        for key, _, hand, table, ratio in checks.hand:
+            line(f"{key:42s} {hand * 1e15:8.4f} {table * 1e15:8.4f} {ratio:7.3f}")
+    if checks.steps:
+        line()
+        line(f"{'step into 10 fF (n / p)':52s} {'edge':>4s} {'step ps':>8s} {'DE ps':>8s} "
+             f"{'avg ps':>8s} {'DE %':>6s} {'avg %':>6s}")
+        for nkey, pkey, edge, measured, differential, average, de_error, avg_error in checks.steps:
+            name = f"{nkey.split('__')[1]} / {pkey.split('__')[1]}"
+            line(f"{name:52s} {edge:>4s} {measured * 1e12:8.2f} {differential * 1e12:8.2f} "
+                 f"{average * 1e12:8.2f} {de_error:6.2f} {avg_error:6.2f}")
+    if checks.spreads:
+        line()
+        for model, spread in checks.spreads.items():
+            parts = ", ".join(f"{name} {value:.2f}%" for name, value in spread.items())
+            line(f"scaling spread {model}: {parts}")
+
+
+def _print_figures(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not finite")
+        print(f"{name.split('.', 1)[1]} = {value:.6g}", file=stream)
 
 
 # ------------------------------------------------------------------------------
 #  Commands
 # ------------------------------------------------------------------------------
 
+def _own_header(corner_name):
+    environ = {key: value for key, value in os.environ.items() if key != "SIGNOFF_HEADER"}
+    return spice.model_header(corner_name, environ=environ)
+
+
 def command_run(arguments):
     build = spice.build_folder()
-    header = spice.model_header(arguments.corner, environ={
-        key: value for key, value in os.environ.items() if key != "SIGNOFF_HEADER"})
+    header = _own_header(arguments.corner)
     kinds = netlist.inventory(netlist.read_cell(cell) for cell in netlist.CELLS)
     _print_inventory(kinds)
 
@@ -82,11 +213,21 @@ def command_run(arguments):
           f"{time.perf_counter() - start:.1f} s wall")
 
     start = time.perf_counter()
-    worst = playback_dc(kinds, arguments.corner, header, build)
-    print(f"DC playback: {time.perf_counter() - start:.1f} s wall")
-    _print_playback(worst)
-    figure = max(point.error_pct for point in worst.values())
-    print(f"ids_worst_pct = {figure:.4g}")
+    checks = run_checks(kinds, arguments.corner, header, build)
+    print(f"playback and fits: {time.perf_counter() - start:.1f} s wall")
+    print()
+    _print_checks(checks)
+    print()
+    for name, value in checks.figures.items():
+        print(f"{name} = {value:.6g}")
+
+    report = build / REPORTS / f"checks_{arguments.corner}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    with open(report, "w") as stream:
+        print(f"# written by python -m ebbcurrent run --corner {arguments.corner}", file=stream)
+        _print_checks(checks, stream)
+        for name, value in checks.figures.items():
+            print(f"{name} = {value:.6g}", file=stream)
     return 0
 
 
@@ -109,24 +250,39 @@ def _bench_environment():
         given = os.environ.get(name)
         if given is None or abs(float(given) - value) > 1e-9:
             raise SystemExit(f"bench: {name} is {given}, corner {corner_name} has {value:g}")
-    return cells, corner_name, spice.model_header(corner_name)
+    kinds = netlist.inventory(cells.values())
+    return kinds, corner_name, spice.model_header(corner_name)
 
 
 def bench_playback():
-    cells, corner_name, header = _bench_environment()
-    kinds = netlist.inventory(cells.values())
-    worst = playback_dc(kinds, corner_name, header, spice.build_folder())
-    for key, point in worst.items():
-        print(f"# {key} worst at Vgs {point.vgs:.4f} V Vds {point.vds:.4f} V: "
-              f"{point.error_pct:.3f} %")
-    figure = max(point.error_pct for point in worst.values())
-    if not np.isfinite(figure):
-        raise SystemExit("bench playback: figure is not finite")
-    print(f"ids_worst_pct = {figure:.4g}")
+    kinds, corner_name, header = _bench_environment()
+    checks = run_checks(kinds, corner_name, header, spice.build_folder(), fitting=False)
+    _print_checks(Checks(dc_worst=checks.dc_worst, transient_worst=checks.transient_worst),
+                  _Commented(sys.stdout))
+    _print_figures(checks.figures)
     return 0
 
 
-BENCHES = {"playback": bench_playback}
+def bench_fits():
+    kinds, corner_name, header = _bench_environment()
+    checks = run_checks(kinds, corner_name, header, spice.build_folder(), playback=False)
+    _print_checks(checks, _Commented(sys.stdout))
+    _print_figures(checks.figures)
+    return 0
+
+
+class _Commented:
+    """Stream that prefixes each line with '# ', so sign-off reads no figure from it."""
+
+    def __init__(self, stream):
+        self.stream = stream
+
+    def write(self, text):
+        self.stream.write("".join(f"# {line}" if line.strip() else line
+                                  for line in text.splitlines(keepends=True)))
+
+
+BENCHES = {"playback": bench_playback, "fits": bench_fits}
 
 
 def command_bench(arguments):
@@ -149,7 +305,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ebbcurrent")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("run", help="device tables and DC playback")
+    run = commands.add_parser("run", help="device tables, playback and fits")
     run.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     run.set_defaults(handler=command_run)
 
@@ -167,6 +323,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (spice.SimulationError, tables.TableError, netlist.NetlistError,
-            pending.PendingError) as error:
+            pending.PendingError, fits.FitError, ValueError) as error:
         print(f"ebbcurrent: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,10 @@
 #  verify.py  table playback against the transistors
 # ==============================================================================
 
+import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -143,3 +146,269 @@ def playback_dc_points(kind, corner_name, result):
     errors = current_error_pct(table_current, spice_current, ion)
     return [PlaybackPoint(kind.key, float(g), float(d), float(s), float(t), float(e))
             for g, d, s, t, e in zip(vgs, vds, spice_current, table_current, errors)]
+
+
+# ------------------------------------------------------------------------------
+#  Test inverters
+# ------------------------------------------------------------------------------
+
+STEP_LOAD = 10e-15                    # F, fixed load of the step comparison
+STEP_RAMP = 1e-12                     # s, input edge of the step
+PLAYBACK_SLEWS = (17e-12, 77e-12, 330e-12)    # s, 20% to 80%, on no kit index
+PLAYBACK_LOADS = (2.1e-15, 9.3e-15, 27e-15)   # F, on no kit index
+SLEW_SPAN = 0.6                       # share of the swing between 20% and 80%
+PLAYBACK_ALLOWANCE = (0.05, 2e-12)    # share and s, max(5%, 2 ps)
+
+
+def pairings(kinds):
+    """Every nfet with every pfet, so that each device drives one edge or more."""
+    nfets = [kind for kind in kinds if kind.polarity > 0]
+    pfets = [kind for kind in kinds if kind.polarity < 0]
+    if not nfets or not pfets:
+        raise ValueError("test inverters need an nfet and a pfet")
+    return [(nfet, pfet) for nfet in nfets for pfet in pfets]
+
+
+def expected_transition(resistance, capacitance):
+    """Lower estimate of the 20% to 80% output time, RC ln 4 over 2."""
+    return 0.5 * math.log(4.0) * resistance * capacitance
+
+
+def _delay_measures(name, output, half):
+    """Fall and rise delays of one output, input 50% to output 50%."""
+    return [f"meas tran fall_{name} trig v(in) val={half:g} rise=1 targ v({output}) val={half:g} fall=1",
+            f"meas tran rise_{name} trig v(in) val={half:g} fall=1 targ v({output}) val={half:g} rise=1"]
+
+
+def _echo(names, path):
+    return [f'echo "{name} $&{name}" {">" if position == 0 else ">>"} {path}'
+            for position, name in enumerate(names)]
+
+
+def inverter_step_job(pairs, corner_name, header, settle):
+    """Step responses of each pairing into STEP_LOAD, both edges, one deck."""
+    vdd = spice.corner(corner_name).vdd
+    inverters = []
+    for index, (nfet, pfet) in enumerate(pairs):
+        inverters += [f"Xn{index} out{index} in 0 0 {nfet.model} {nfet.params}",
+                      f"Xp{index} out{index} in vdd vdd {pfet.model} {pfet.params}",
+                      f"Cload{index} out{index} 0 {STEP_LOAD:.6g}"]
+    measures = []
+    for index in range(len(pairs)):
+        measures += _delay_measures(str(index), f"out{index}", vdd / 2)
+    measures += _echo([line.split()[2] for line in measures], "step.dat")
+    rise_start = 20e-12
+    fall_start = rise_start + settle
+    tmax = spice.max_step(STEP_RAMP, STEP_RAMP)
+    deck = spice.render(
+        "inverter_step.sp", corner=corner_name, model_header=header.rstrip(), vdd=f"{vdd:g}",
+        rise_start=f"{rise_start:.4e}", rise_stop=f"{rise_start + STEP_RAMP:.4e}",
+        fall_start=f"{fall_start:.4e}", fall_stop=f"{fall_start + STEP_RAMP:.4e}",
+        inverters="\n".join(inverters), tstep=f"{tmax:.4e}",
+        tstop=f"{fall_start + settle:.4e}", tmax=f"{tmax:.4e}", measures="\n".join(measures))
+    return spice.Job(name=f"inverter steps {corner_name}", deck=deck,
+                     outputs={"step.dat": 0})
+
+
+def read_named_values(path, names):
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"{path}: data file is missing ({error})") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            values[name] = float(value)
+        except ValueError:
+            raise spice.SimulationError(f"{path}:{number}: unparsed line {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def step_delays(pairs, result):
+    names = [f"{edge}_{index}" for index in range(len(pairs)) for edge in ("fall", "rise")]
+    values = read_named_values(result.path("step.dat"), names)
+    delays = []
+    for index in range(len(pairs)):
+        delays.append({"fall": values[f"fall_{index}"], "rise": values[f"rise_{index}"]})
+        for edge, delay in delays[-1].items():
+            if not delay > 0:
+                raise spice.SimulationError(f"{result.path('step.dat')}: {edge}_{index} is {delay}")
+    return delays
+
+
+# ------------------------------------------------------------------------------
+#  Model cards
+# ------------------------------------------------------------------------------
+
+CARD_NAMES = ("toxe", "dlc", "cgso", "cgdo")
+
+
+def model_card_job(kinds, corner_name, header):
+    devices_text = "\n".join(f"Xdev{index} 0 0 0 0 {kind.model} {kind.params}"
+                             for index, kind in enumerate(kinds))
+    queries = "\n".join(f"showmod m.xdev{index}.m{kind.model} : {' '.join(CARD_NAMES)} > card{index}.txt"
+                        for index, kind in enumerate(kinds))
+    deck = spice.render("model_card.sp", corner=corner_name, model_header=header.rstrip(),
+                        devices=devices_text, queries=queries)
+    return spice.Job(name=f"model cards {corner_name}", deck=deck,
+                     outputs={f"card{index}.txt": 0 for index in range(len(kinds))})
+
+
+def read_card(path):
+    values = {}
+    text = Path(path).read_text()
+    for name in CARD_NAMES:
+        match = re.search(rf"^\s*{name}\s+(\S+)\s*$", text, re.MULTILINE)
+        if match is None:
+            raise spice.SimulationError(f"{path}: no {name} in the model card")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {name} is {match.group(1)!r}") from None
+    return values
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from 1, on a log scale."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios or not all(np.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise ValueError("ratios must be positive and finite")
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
+
+
+# ------------------------------------------------------------------------------
+#  Transient playback
+# ------------------------------------------------------------------------------
+
+CHARGE_SCALE = 1e15                   # table volts per coulomb, so 1 V is 1 fC
+
+
+def _table_device(prefix, model_index, gate, drain, polarity):
+    source = "0" if polarity > 0 else "vdd"
+    if polarity > 0:
+        control = f"%vd({drain} {source}) %vd({gate} {source})"
+        reverse = f"%vd({source} {drain}) %vd({gate} {drain}) %id({source} {drain})"
+        current, into_gate, into_drain = f"%id({drain} {source})", f"{gate} {source}", f"{drain} {source}"
+    else:
+        control = f"%vd({source} {drain}) %vd({source} {gate})"
+        reverse = f"%vd({drain} {source}) %vd({drain} {gate}) %id({drain} {source})"
+        current, into_gate, into_drain = f"%id({source} {drain})", f"{source} {gate}", f"{source} {drain}"
+
+    # Past the rail the drain acts as the source.  table2D holds its edge value
+    # outside the grid, so each of the two sources is zero in the other's range.
+    lines = [f"A{prefix}i {control} {current} ids_d{model_index}",
+             f"A{prefix}r {reverse} ids_d{model_index}"]
+    for terminal, nodes in (("g", into_gate), ("d", into_drain)):
+        lines += [f"A{prefix}{terminal} {control} %v({prefix}q{terminal}) q{terminal}_d{model_index}",
+                  f"C{prefix}{terminal} {prefix}q{terminal} {prefix}x{terminal} {1 / CHARGE_SCALE:g}",
+                  f"V{prefix}{terminal} {prefix}x{terminal} 0 0",
+                  f"F{prefix}{terminal} {nodes} V{prefix}{terminal} 1"]
+    return lines
+
+
+def playback_tran_job(pairs, loaded, corner_name, header, resistance):
+    """Table inverters beside transistor inverters; resistance bounds the settling."""
+    vdd = spice.corner(corner_name).vdd
+    kinds = []
+    for pair in pairs:
+        kinds += [kind for kind in pair if kind.key not in [known.key for known in kinds]]
+    index_of = {kind.key: index for index, kind in enumerate(kinds)}
+
+    inputs, models = {}, []
+    for kind in kinds:
+        index = index_of[kind.key]
+        table = loaded[kind.key]
+        inputs[f"d{index}_ids.table"] = tables.table2d_text(table, "ids")
+        inputs[f"d{index}_qg.table"] = tables.table2d_text(table, "qg", CHARGE_SCALE)
+        inputs[f"d{index}_qd.table"] = tables.table2d_text(table, "qd", CHARGE_SCALE)
+        for name in ("ids", "qg", "qd"):
+            models.append(f".model {name}_d{index} table2d (offset=0 gain=1 order=2 "
+                          f'file="d{index}_{name}.table")')
+
+    inverters = []
+    for index, (nfet, pfet) in enumerate(pairs):
+        inverters += [f"* pair {index}: {nfet.key} with {pfet.key}",
+                      f"Xn{index} outs{index} in 0 0 {nfet.model} {nfet.params}",
+                      f"Xp{index} outs{index} in vdd vdd {pfet.model} {pfet.params}",
+                      f"Cs{index} outs{index} 0 1f"]
+        inverters += _table_device(f"n{index}", index_of[nfet.key], "in", f"outt{index}", +1)
+        inverters += _table_device(f"p{index}", index_of[pfet.key], "in", f"outt{index}", -1)
+        inverters.append(f"Ct{index} outt{index} 0 1f")
+
+    points, names = [], []
+    delay = 20e-12
+    for number, (slew, load) in enumerate(playback_grid()):
+        ramp = slew / SLEW_SPAN
+        width = 12 * resistance * (load + 5e-15) + ramp
+        period = 2 * (width + ramp)
+        tmax = spice.max_step(ramp, expected_transition(resistance / 8, load))
+        points.append(f"* slew {slew:.4g} s, load {load:.4g} F")
+        points.append(f"alter @vin[pulse] = [ 0 {vdd:g} {delay:.4e} {ramp:.4e} {ramp:.4e} "
+                      f"{width:.4e} {period:.4e} ]")
+        points += [f"alter @{cap}{index}[capacitance] = {load:.6g}"
+                   for index in range(len(pairs)) for cap in ("cs", "ct")]
+        points.append(f"tran {tmax:.4e} {delay + period:.4e} 0 {tmax:.4e}")
+        measures = []
+        for index in range(len(pairs)):
+            for circuit in ("s", "t"):
+                measures += _delay_measures(f"{circuit}{index}_p{number}", f"out{circuit}{index}",
+                                            vdd / 2)
+        points += measures
+
+        # measures live in the plot of their own transient, so write them now
+        written = [line.split()[2] for line in measures]
+        echoes = _echo(written, "playback.dat")
+        if names:
+            echoes = [line.replace("} > playback", "} >> playback").replace('" > playback', '" >> playback')
+                      for line in echoes]
+        points += echoes
+        names += written
+
+    deck = spice.render("playback_tran.sp", corner=corner_name, model_header=header.rstrip(),
+                        table_models="\n".join(models), vdd=f"{vdd:g}",
+                        delay=f"{delay:.4e}", ramp="1e-11", width="1e-9", period="2e-9",
+                        inverters="\n".join(inverters), points="\n".join(points))
+    return spice.Job(name=f"playback transient {corner_name}", deck=deck,
+                     outputs={"playback.dat": 0}, inputs=inputs), names
+
+
+def worst_of_bound(table_delay, spice_delay, allowance=PLAYBACK_ALLOWANCE):
+    share, floor = allowance
+    if not (np.isfinite(table_delay) and np.isfinite(spice_delay)) or spice_delay <= 0:
+        raise ValueError(f"cannot judge a delay of {table_delay} against {spice_delay}")
+    return abs(table_delay - spice_delay) / max(share * spice_delay, floor)
+
+
+@dataclass
+class TransientPoint:
+    pair: int
+    edge: str
+    slew: float
+    load: float
+    spice_s: float
+    table_s: float
+    ratio: float
+
+
+def playback_grid():
+    return [(slew, load) for slew in PLAYBACK_SLEWS for load in PLAYBACK_LOADS]
+
+
+def playback_tran_points(pairs, result, names):
+    values = read_named_values(result.path("playback.dat"), names)
+    points = []
+    for number, (slew, load) in enumerate(playback_grid()):
+        for index in range(len(pairs)):
+            for edge in ("fall", "rise"):
+                spice_delay = values[f"{edge}_s{index}_p{number}"]
+                table_delay = values[f"{edge}_t{index}_p{number}"]
+                points.append(TransientPoint(index, edge, slew, load, spice_delay, table_delay,
+                                             worst_of_bound(table_delay, spice_delay)))
+    return points

@@ -212,3 +212,86 @@ def test_playback_ion_not_positive(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="Ion"):
         verify.playback_dc_points(KIND, "tt", result)
+
+
+# ------------------------------------------------------------------------------
+#  Transient playback and fits inputs
+# ------------------------------------------------------------------------------
+
+def test_worst_of_bound_just_past_each_allowance():
+    # 5% of 100 ps, and the 2 ps floor under 40 ps
+    assert verify.worst_of_bound(105.01e-12, 100e-12) > 1
+    assert verify.worst_of_bound(94.99e-12, 100e-12) > 1
+    assert verify.worst_of_bound(104.99e-12, 100e-12) < 1
+    assert verify.worst_of_bound(22.01e-12, 20e-12) > 1
+    assert verify.worst_of_bound(21.99e-12, 20e-12) < 1
+    with pytest.raises(ValueError):
+        verify.worst_of_bound(float("nan"), 20e-12)
+    with pytest.raises(ValueError):
+        verify.worst_of_bound(20e-12, 0.0)
+
+
+def test_worst_ratio_in_either_order():
+    assert verify.worst_ratio([0.96, 1.5]) == 1.5
+    assert verify.worst_ratio([1.5, 0.96]) == 1.5
+    assert verify.worst_ratio([0.6, 1.2]) == 0.6
+    assert verify.worst_ratio([1.2, 0.6]) == 0.6
+    for bad in ([], [1.0, 0.0], [float("inf")]):
+        with pytest.raises(ValueError):
+            verify.worst_ratio(bad)
+
+
+def test_named_values_missing_garbled_and_absent(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text("fall_0 5.6e-11\nrise_0 1.9e-10\n")
+    assert verify.read_named_values(path, ["fall_0", "rise_0"])["rise_0"] == pytest.approx(1.9e-10)
+    with pytest.raises(spice.SimulationError, match="no value for rise_1"):
+        verify.read_named_values(path, ["rise_1"])
+    path.write_text("fall_0 5.6e-11\nrise_0 failed here\n")
+    with pytest.raises(spice.SimulationError, match="step.dat:2"):
+        verify.read_named_values(path, ["fall_0"])
+    with pytest.raises(spice.SimulationError, match="missing"):
+        verify.read_named_values(tmp_path / "none.dat", ["fall_0"])
+
+
+CARD = """ BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
+      model xdev0:nshort_model.48
+
+       toxe             4.148e-09
+        dlc           9.87908e-09
+       cgso           2.44907e-10
+       cgdo           2.44907e-10
+"""
+
+
+def test_model_card_values_and_a_missing_entry(tmp_path):
+    path = tmp_path / "card0.txt"
+    path.write_text(CARD)
+    assert verify.read_card(path) == {"toxe": 4.148e-09, "dlc": 9.87908e-09,
+                                      "cgso": 2.44907e-10, "cgdo": 2.44907e-10}
+    path.write_text(CARD.replace("        dlc           9.87908e-09\n", ""))
+    with pytest.raises(spice.SimulationError, match="no dlc"):
+        verify.read_card(path)
+    path.write_text(CARD.replace("9.87908e-09", "nine"))
+    with pytest.raises(spice.SimulationError):
+        verify.read_card(path)
+
+
+def test_pairings_cover_every_device():
+    kinds = [SimpleNamespace(key=f"k{index}", polarity=polarity)
+             for index, polarity in enumerate((1, -1, -1, 1, -1))]
+    pairs = verify.pairings(kinds)
+    assert len(pairs) == 6
+    assert {kind.key for pair in pairs for kind in pair} == {kind.key for kind in kinds}
+    with pytest.raises(ValueError):
+        verify.pairings([kind for kind in kinds if kind.polarity > 0])
+
+
+def test_table_device_has_forward_and_reverse_current():
+    lines = verify._table_device("n0", 3, "in", "out", +1)
+    assert lines[0] == "An0i %vd(out 0) %vd(in 0) %id(out 0) ids_d3"
+    assert lines[1] == "An0r %vd(0 out) %vd(in out) %id(0 out) ids_d3"
+    lines = verify._table_device("p0", 4, "in", "out", -1)
+    assert lines[0] == "Ap0i %vd(vdd out) %vd(vdd in) %id(vdd out) ids_d4"
+    assert lines[1] == "Ap0r %vd(out vdd) %vd(out in) %id(out vdd) ids_d4"
+    assert "Fp0d vdd out Vp0d 1" in lines

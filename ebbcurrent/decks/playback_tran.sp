@@ -1,0 +1,26 @@
+* playback_tran.sp  table inverters against transistor inverters at $corner
+* ==============================================================================
+*  playback_tran.sp  current and charge tables as sources, unused loads and slews
+* ==============================================================================
+
+$model_header
+
+$table_models
+
+* ------------------------------------------------------------------------------
+*  Input and inverters
+* ------------------------------------------------------------------------------
+
+Vdd     vdd    0      $vdd
+Vin     in     0      pulse(0 $vdd $delay $ramp $ramp $width $period)
+$inverters
+
+* ------------------------------------------------------------------------------
+*  One transient a point
+* ------------------------------------------------------------------------------
+
+.control
+$points
+.endc
+
+.end
