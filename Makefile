@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 CONFIG := signoff/ebbcurrent.toml
 STAMP  := $(VENV)/.installed
 
-.PHONY: run test venv clean
+.PHONY: run test bench report venv clean
 
 # ------------------------------------------------------------------------------
 #  Environment
@@ -44,6 +44,18 @@ test: $(STAMP)
 	$(BIN)/python -m ebbcurrent pending signoff/pending --config $(CONFIG) \
 	    --report build/signoff/ebbcurrent/report.json || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+#  Measurements
+# ------------------------------------------------------------------------------
+
+# decks, points, wall and analysis time, and peak memory, cold and warm
+bench: $(STAMP)
+	$(BIN)/python -m ebbcurrent measure --corner $(CORNER)
+
+# histograms and figures of a run, into the committed reports/
+report: $(STAMP)
+	$(BIN)/python -m ebbcurrent run --corner $(CORNER) --reports reports
 
 clean:
 	rm -rf build

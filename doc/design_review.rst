@@ -27,7 +27,7 @@ The findings of the review of the plan are listed below, numbered as in that rev
      - BSIM4 qg on nfet_01v8 W 0.42 at Vds = 0 swings 0.763 fF/um while the gate draws 1.256 fF/um, and qd does not move with the gate off
      - serious
      - Terminal charge from quasi-static ramps of the gate and drain sources in the sweep deck, less the DC current of the same deck
-     - ``tests/test_devices.py::test_stored_charge_swing_matches_transient_integral`` (n and p, gate swing, gate-off and gate-on drain swing); the hand-value rows wait in ``plan:fits:cg_hand_ratio``
+     - ``tests/test_devices.py::test_stored_charge_swing_matches_transient_integral`` (n and p, gate swing, gate-off and gate-on drain swing); spec rows ``fits_cg_hand_ratio_n`` and ``fits_cg_hand_ratio_p`` (0.961 and 0.972)
    * - 2
      - Writer faults never reached the Liberty read by the benches
      - Sign-off plants a patch in a copy that keeps the Liberty already built
@@ -39,7 +39,7 @@ The findings of the review of the plan are listed below, numbered as in that rev
      - A swapped lookup asks for tables that do not exist
      - serious
      - The patch exchanges the arrays of the two W 0.42 tables after loading and keeps their records
-     - ``plan:fault:np_tables_swapped``
+     - ``[[fault]] np_tables_swapped``, caught by ``spec:playback_ids_worst_pct`` at 1645.67%; ``tests/test_faults.py`` keeps the patch applicable
    * - 4
      - Release 1 named a Liberty that does not exist
      - Sign-off's model checks stop with no lib in any corner
@@ -69,7 +69,7 @@ The findings of the review of the plan are listed below, numbered as in that rev
      - The 11-stage ring has tau_p 29.2 ps against an estimate of 8.3 to 13 ps
      - serious
      - Full terminal charge; ring error printed as a stretch row; ring checked against one loaded stage; step rows at 25% and 35% per edge
-     - ``plan:ring:tau``, ``plan:ring:stage_check_pct``, ``plan:fits:de_step_worst_pct``, ``plan:fits:avg_step_worst_pct``
+     - spec rows ``ring_tau_error_pct`` (stretch), ``ring_stage_check_pct``, ``fits_de_step_worst_pct`` and ``fits_avg_step_worst_pct``
    * - 9
      - CI budget was short by half
      - 39 arc states with a midpoint pass and about 70 sign-off decks

@@ -3,15 +3,20 @@
 # ==============================================================================
 
 import argparse
+import json
 import os
+import resource
+import shutil
+import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import devices, fits, netlist, pending, spice, tables, verify
+from . import devices, fits, netlist, pending, reports, spice, studies, tables, verify
 
 REPORTS = "reports"
 
@@ -133,6 +138,87 @@ def _fit_checks(checks, kinds, loaded, pairs, step_result, card_result):
 
 
 # ------------------------------------------------------------------------------
+#  Ring and taper
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Studies:
+    figures: dict = field(default_factory=dict)
+    ring: object = None
+    estimates: dict = field(default_factory=dict)
+    cin: float = 0.0
+    ratios: list = field(default_factory=list)
+    delays: list = field(default_factory=list)
+    chain_estimates: dict = field(default_factory=dict)
+    cd_over_cg: float = 0.0
+
+
+def run_studies(cell, cell_text, kinds, corner_name, header, build, ring=True, taper=True):
+    loaded = load_tables(kinds, corner_name, build)
+    fit_by_key = {kind.key: fits.fit_device(kind.key, loaded[kind.key], verify.STEP_LOAD)
+                  for kind in kinds}
+    rc = studies.inverter_rc(cell, fit_by_key)
+    result = Studies(cd_over_cg=rc.cd / rc.cg)
+    result.estimates = {method: studies.first_order_tau(rc, method, rc.cd + rc.cg)
+                        for method in reports.METHODS}
+    vdd = spice.corner(corner_name).vdd
+
+    jobs = []
+    if ring:
+        jobs.append(studies.ring_job(cell, cell_text, corner_name, header,
+                                     result.estimates["differential"]))
+    if taper:
+        jobs.append(studies.cin_job(cell, corner_name, header))
+    first = spice.run_jobs(jobs, header, build)
+
+    if ring:
+        result.ring = studies.ring_result(first[0])
+        tau = result.ring.tau_p
+        result.figures["ring.tau_p_ps"] = tau * 1e12
+        result.figures["ring.stage_check_pct"] = fits.error_pct(result.ring.stage_tau, tau)
+        result.figures["ring.tau_error_pct"] = reports.signed_error_pct(
+            [result.estimates["differential"]], [tau])[0]
+        result.figures["ring.tau_error_avg_pct"] = reports.signed_error_pct(
+            [result.estimates["average"]], [tau])[0]
+
+    if taper:
+        slide_root = studies.optimum_ratio(studies.SLIDE_CD_OVER_CG)
+        result.figures["taper.slide_aopt_error_pct"] = fits.error_pct(slide_root, studies.SLIDE_AOPT)
+        result.figures["taper.slide_stages"] = studies.slide_stages(slide_root)
+
+        result.cin = studies.input_capacitance(first[-1], vdd)
+        optimum = studies.optimum_ratio(result.cd_over_cg)
+        result.ratios = list(studies.TAPER_RATIOS) + [optimum]
+        slowest = max(max(rc.r_fall.values()), max(rc.r_rise.values()))
+        job, _ = studies.taper_job(cell, corner_name, header, result.cin, result.ratios, slowest)
+        [sweep] = spice.run_jobs([job], header, build)
+        result.delays = studies.chain_delays(sweep, result.ratios)
+        result.chain_estimates = {
+            method: [studies.chain_estimate(rc, ratio, result.cin, method) for ratio in result.ratios]
+            for method in reports.METHODS}
+        swept = result.delays[:-1]
+        result.figures["taper.aopt"] = optimum
+        result.figures["taper.best_ratio"] = result.ratios[int(np.argmin(swept))]
+        result.figures["taper.aopt_delay_penalty_pct"] = studies.penalty_pct(result.delays[-1], swept)
+    return result
+
+
+def draw_histograms(checks, found, path, caption):
+    groups = {
+        "step responses": {
+            "differential": reports.signed_error_pct([step[4] for step in checks.steps],
+                                                     [step[3] for step in checks.steps]),
+            "average": reports.signed_error_pct([step[5] for step in checks.steps],
+                                                [step[3] for step in checks.steps])},
+        "ring tau_p": {method: reports.signed_error_pct([found.estimates[method]], [found.ring.tau_p])
+                       for method in reports.METHODS},
+        "tapered chains": {method: reports.signed_error_pct(found.chain_estimates[method], found.delays)
+                           for method in reports.METHODS},
+    }
+    reports.first_order_histograms(groups, path, caption)
+
+
+# ------------------------------------------------------------------------------
 #  Printing
 # ------------------------------------------------------------------------------
 
@@ -184,6 +270,25 @@ def _print_checks(checks, stream=sys.stdout):
             line(f"scaling spread {model}: {parts}")
 
 
+def _print_studies(found, stream=sys.stdout):
+    def line(text=""):
+        print(text, file=stream)
+
+    if found.ring is not None:
+        line(f"ring: tau_p {found.ring.tau_p * 1e12:.2f} ps; one loaded stage falls in "
+             f"{found.ring.stage_fall * 1e12:.2f} ps and rises in {found.ring.stage_rise * 1e12:.2f} ps")
+        for method, value in found.estimates.items():
+            line(f"ring first-order estimate, {method}: {value * 1e12:.2f} ps")
+    if found.delays:
+        line(f"taper: Cin {found.cin * 1e15:.3f} fF, Cd/Cg {found.cd_over_cg:.4f}, "
+             f"a_opt {found.ratios[-1]:.4f}")
+        line(f"{'a':>6s} {'stages':>6s} {'delay ps':>9s} {'DE est ps':>9s} {'avg est ps':>10s}")
+        for index, (ratio, delay) in enumerate(zip(found.ratios, found.delays)):
+            line(f"{ratio:6.3f} {studies.stage_count(ratio):6d} {delay * 1e12:9.2f} "
+                 f"{found.chain_estimates['differential'][index] * 1e12:9.2f} "
+                 f"{found.chain_estimates['average'][index] * 1e12:10.2f}")
+
+
 def _print_figures(figures, stream=sys.stdout):
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -200,34 +305,74 @@ def _own_header(corner_name):
     return spice.model_header(corner_name, environ=environ)
 
 
-def command_run(arguments):
-    build = spice.build_folder()
-    header = _own_header(arguments.corner)
-    kinds = netlist.inventory(netlist.read_cell(cell) for cell in netlist.CELLS)
+def _tables_stage(corner_name, header, build):
+    cells = {cell: netlist.read_cell(cell) for cell in netlist.CELLS}
+    kinds = netlist.inventory(cells.values())
     _print_inventory(kinds)
-
     start = time.perf_counter()
-    results = sweep_tables(kinds, arguments.corner, header, build)
+    results = sweep_tables(kinds, corner_name, header, build)
     hits = sum(result.hit for result in results)
     print(f"device sweeps: {len(results)} decks, {hits} from the cache, "
           f"{time.perf_counter() - start:.1f} s wall")
+    return cells, kinds
+
+
+def command_tables(arguments):
+    _tables_stage(arguments.corner, _own_header(arguments.corner), spice.build_folder())
+    return 0
+
+
+def command_run(arguments):
+    build = spice.build_folder()
+    header = _own_header(arguments.corner)
+    started = time.perf_counter()
+    cells, kinds = _tables_stage(arguments.corner, header, build)
 
     start = time.perf_counter()
     checks = run_checks(kinds, arguments.corner, header, build)
     print(f"playback and fits: {time.perf_counter() - start:.1f} s wall")
+
+    start = time.perf_counter()
+    ring_cell = cells[studies.RING_CELL]
+    found = run_studies(ring_cell, netlist.subckt_text(ring_cell), kinds, arguments.corner,
+                        header, build)
+    print(f"ring and taper: {time.perf_counter() - start:.1f} s wall")
+    wall = time.perf_counter() - started
+
     print()
     _print_checks(checks)
     print()
-    for name, value in checks.figures.items():
+    _print_studies(found)
+    print()
+    figures = {**checks.figures, **found.figures}
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    report = build / REPORTS / f"checks_{arguments.corner}.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    with open(report, "w") as stream:
-        print(f"# written by python -m ebbcurrent run --corner {arguments.corner}", file=stream)
+    # reports of this run
+    folder = build / REPORTS
+    folder.mkdir(parents=True, exist_ok=True)
+    command = f"python -m ebbcurrent run --corner {arguments.corner}"
+    caption = (f"{command}, {spice.ngspice_version()}, corner {arguments.corner}; "
+               f"drawn by ebbcurrent/reports.py")
+    draw_histograms(checks, found, folder / "first_order_errors.png", caption)
+    with open(folder / f"figures_{arguments.corner}.txt", "w") as stream:
+        print(f"# written by {command} with {spice.ngspice_version()}", file=stream)
         _print_checks(checks, stream)
-        for name, value in checks.figures.items():
+        print(file=stream)
+        _print_studies(found, stream)
+        print(file=stream)
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}", file=stream)
+    (folder / "run_stats.json").write_text(json.dumps({
+        "wall_seconds": wall,
+        "runs": [{"name": result.name, "hit": result.hit, "seconds": result.seconds,
+                  "analysis_seconds": result.analysis_seconds, "points": result.points}
+                 for result in spice.history]}, indent=1))
+    if arguments.reports:
+        target = Path(arguments.reports)
+        target.mkdir(parents=True, exist_ok=True)
+        for name in ("first_order_errors.png", f"figures_{arguments.corner}.txt"):
+            shutil.copy2(folder / name, target / name)
     return 0
 
 
@@ -251,11 +396,11 @@ def _bench_environment():
         if given is None or abs(float(given) - value) > 1e-9:
             raise SystemExit(f"bench: {name} is {given}, corner {corner_name} has {value:g}")
     kinds = netlist.inventory(cells.values())
-    return kinds, corner_name, spice.model_header(corner_name)
+    return kinds, corner_name, spice.model_header(corner_name), cells
 
 
 def bench_playback():
-    kinds, corner_name, header = _bench_environment()
+    kinds, corner_name, header, _ = _bench_environment()
     checks = run_checks(kinds, corner_name, header, spice.build_folder(), fitting=False)
     _print_checks(Checks(dc_worst=checks.dc_worst, transient_worst=checks.transient_worst),
                   _Commented(sys.stdout))
@@ -264,7 +409,7 @@ def bench_playback():
 
 
 def bench_fits():
-    kinds, corner_name, header = _bench_environment()
+    kinds, corner_name, header, _ = _bench_environment()
     checks = run_checks(kinds, corner_name, header, spice.build_folder(), playback=False)
     _print_checks(checks, _Commented(sys.stdout))
     _print_figures(checks.figures)
@@ -282,11 +427,69 @@ class _Commented:
                                   for line in text.splitlines(keepends=True)))
 
 
-BENCHES = {"playback": bench_playback, "fits": bench_fits}
+def _bench_studies(ring, taper):
+    kinds, corner_name, header, cells = _bench_environment()
+    if studies.RING_CELL not in cells:
+        raise SystemExit(f"bench: {studies.RING_CELL} is not in SIGNOFF_NETLIST")
+    cell = cells[studies.RING_CELL]
+    kinds = netlist.inventory([cell])
+    found = run_studies(cell, netlist.subckt_text(cell), kinds, corner_name, header,
+                        spice.build_folder(), ring=ring, taper=taper)
+    _print_studies(found, _Commented(sys.stdout))
+    _print_figures(found.figures)
+    return 0
+
+
+def bench_ring():
+    return _bench_studies(ring=True, taper=False)
+
+
+def bench_taper():
+    return _bench_studies(ring=False, taper=True)
+
+
+BENCHES = {"playback": bench_playback, "fits": bench_fits, "ring": bench_ring, "taper": bench_taper}
 
 
 def command_bench(arguments):
     return BENCHES[arguments.name]()
+
+
+def _timed_run(corner_name, build):
+    environ = dict(os.environ, EBBCURRENT_BUILD=str(build))
+    start = time.perf_counter()
+    done = subprocess.run([sys.executable, "-m", "ebbcurrent", "run", "--corner", corner_name],
+                          env=environ, capture_output=True, text=True)
+    wall = time.perf_counter() - start
+    if done.returncode != 0:
+        raise spice.SimulationError(f"main job failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    stats = json.loads((build / REPORTS / "run_stats.json").read_text())
+    return wall, stats
+
+
+def command_measure(arguments):
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="ebbcurrent-measure-") as folder:
+        build = Path(folder) / "build"
+        for label in ("cold", "warm"):
+            wall, stats = _timed_run(arguments.corner, build)
+            peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+            runs = stats["runs"]
+            fresh = [run for run in runs if not run["hit"]]
+            analysis = sum(run["analysis_seconds"] or 0.0 for run in fresh)
+            points = sum(run["points"] for run in runs)
+            ideal = analysis / spice.WORKERS
+            ratio = wall / ideal if ideal > 0 else float("nan")
+            rows.append((label, len(runs), len(fresh), points, wall, analysis, ratio, peak))
+
+    print(f"{'cache':6s} {'decks':>6s} {'run':>4s} {'points':>10s} {'wall s':>8s} "
+          f"{'analysis s':>10s} {'ratio':>6s} {'peak MB':>8s}")
+    for label, decks, fresh, points, wall, analysis, ratio, peak in rows:
+        print(f"{label:6s} {decks:6d} {fresh:4d} {points:10d} {wall:8.1f} {analysis:10.1f} "
+              f"{ratio:6.2f} {peak:8.0f}")
+    print("ratio is wall time over the ideal, the sum of ngspice analysis times over two "
+          "workers; a warm run simulates nothing, so its ratio is not defined")
+    return 0
 
 
 def command_pending(arguments):
@@ -307,7 +510,16 @@ def main(argv=None):
 
     run = commands.add_parser("run", help="device tables, playback and fits")
     run.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    run.add_argument("--reports", help="folder that also gets the histograms and figures")
     run.set_defaults(handler=command_run)
+
+    sweep = commands.add_parser("tables", help="device sweeps and table files only")
+    sweep.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    sweep.set_defaults(handler=command_tables)
+
+    measure = commands.add_parser("measure", help="the main job from a cold and a warm cache")
+    measure.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    measure.set_defaults(handler=command_measure)
 
     bench = commands.add_parser("bench", help="a sign-off bench")
     bench.add_argument("name", choices=sorted(BENCHES))

@@ -92,7 +92,7 @@ def sweep_job(kind, corner_name, header):
         vgs_expr, vds_expr = "v(s)-v(g)", "v(s)-v(d)"
     deck = spice.render(
         "device_sweep.sp",
-        model=kind.model, w_um=f"{kind.w_um:g}", l_um=f"{kind.l_um:g}", corner=corner_name,
+        model=kind.model, corner=corner_name,
         model_header=header.rstrip(), rail=rail, params=kind.params,
         gate_nodes=gate_nodes, drain_nodes=drain_nodes,
         gate_pwl=pwl_lines(points["gate"]), drain_pwl=pwl_lines(points["drain"]),

@@ -211,6 +211,13 @@ def first_error(log_text):
     return None
 
 
+def log_figures(log_text):
+    """ngspice's own analysis time (the last cumulative figure) and data rows."""
+    times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
+    rows = re.findall(r"No\. of Data Rows : (\d+)", log_text)
+    return (float(times[-1]) if times else None), sum(int(count) for count in rows)
+
+
 def _data_rows(path):
     rows = 0
     with open(path) as stream:
@@ -282,7 +289,9 @@ def _store(key, job, folder, elapsed, build):
     for name in list(job.outputs) + ["ngspice.log", "deck.sp"]:
         shutil.copy2(folder / name, staging / name)
         files[name] = _digest((staging / name).read_bytes())
-    record = {"name": job.name, "files": files, "seconds": round(elapsed, 3)}
+    analysis, points = log_figures((folder / "ngspice.log").read_text())
+    record = {"name": job.name, "files": files, "seconds": round(elapsed, 3),
+              "analysis_seconds": analysis, "points": points}
     (staging / "manifest.json").write_text(json.dumps(record, indent=1))
     entry = cache / key
     if entry.exists():
@@ -303,6 +312,8 @@ class Result:
     folder: Path
     hit: bool
     seconds: float
+    analysis_seconds: float = None
+    points: int = 0
 
     def path(self, name):
         return self.folder / name
@@ -310,16 +321,21 @@ class Result:
 
 def _execute(job, key, build):
     entry = build / "cache" / key
-    if _entry_valid(entry, job.outputs):
-        record = json.loads((entry / "manifest.json").read_text())
-        return Result(job.name, key, entry, True, record.get("seconds", 0.0))
-    folder, elapsed = _run_one(job, key, build)
-    entry = _store(key, job, folder, elapsed, build)
-    return Result(job.name, key, entry, False, elapsed)
+    hit = _entry_valid(entry, job.outputs)
+    if not hit:
+        folder, elapsed = _run_one(job, key, build)
+        entry = _store(key, job, folder, elapsed, build)
+    record = json.loads((entry / "manifest.json").read_text())
+    return Result(job.name, key, entry, hit, record.get("seconds", 0.0),
+                  record.get("analysis_seconds"), record.get("points", 0))
 
 
 def build_folder(environ=os.environ):
     return Path(environ.get("EBBCURRENT_BUILD", "build")).resolve()
+
+
+# every result of this process, for the run statistics
+history = []
 
 
 def run_jobs(jobs, header, build=None):
@@ -331,6 +347,9 @@ def run_jobs(jobs, header, build=None):
     if len(set(keys)) != len(keys):
         raise SimulationError("two jobs of one batch render the same deck")
     if len(jobs) == 1:
-        return [_execute(jobs[0], keys[0], build)]
-    return Parallel(n_jobs=WORKERS, backend="loky")(
-        delayed(_execute)(job, key, build) for job, key in zip(jobs, keys))
+        results = [_execute(jobs[0], keys[0], build)]
+    else:
+        results = Parallel(n_jobs=WORKERS, backend="loky")(
+            delayed(_execute)(job, key, build) for job, key in zip(jobs, keys))
+    history.extend(results)
+    return results

@@ -71,7 +71,7 @@ def playback_dc_job(kind, table, corner_name, header):
         drawn_gate_nodes, drawn_drain_nodes = "s gx", "s dx"
     deck = spice.render(
         "playback_dc.sp",
-        model=kind.model, w_um=f"{kind.w_um:g}", l_um=f"{kind.l_um:g}", corner=corner_name,
+        model=kind.model, params=kind.params, corner=corner_name,
         model_header=header.rstrip(), rail=rail,
         gate_nodes=gate_nodes, drain_nodes=drain_nodes,
         grid_pair=_pair("grid", "g", "d", kind),

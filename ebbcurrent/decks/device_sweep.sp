@@ -1,4 +1,4 @@
-* device_sweep.sp  $model W $w_um L $l_um at $corner
+* device_sweep.sp  $model $params at $corner
 * ==============================================================================
 *  device_sweep.sp  drain current and terminal charge of one device
 * ==============================================================================
@@ -41,6 +41,7 @@ let vds = $vds_expr
 let ig = -i(Vg)
 let idrain = -i(Vd)
 wrdata ramps.dat vgs vds ig idrain
+rusage time
 .endc
 
 .end

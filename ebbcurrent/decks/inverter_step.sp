@@ -20,6 +20,7 @@ $inverters
 .control
 tran $tstep $tstop 0 $tmax
 $measures
+rusage time
 .endc
 
 .end

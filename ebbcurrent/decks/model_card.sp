@@ -10,6 +10,7 @@ $devices
 .control
 op
 $queries
+rusage time
 .endc
 
 .end

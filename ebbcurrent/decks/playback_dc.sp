@@ -1,4 +1,4 @@
-* playback_dc.sp  $model W $w_um L $l_um at $corner
+* playback_dc.sp  $model $params at $corner
 * ==============================================================================
 *  playback_dc.sp  table2D source beside the transistor, unsampled bias
 * ==============================================================================
@@ -47,6 +47,7 @@ dc Vindex 0 $last_index 1
 let spice = i(Vsense_drawn)
 let table = i(Vtable_drawn)
 wrdata drawn.dat spice table
+rusage time
 .endc
 
 .end

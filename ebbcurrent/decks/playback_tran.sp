@@ -21,6 +21,7 @@ $inverters
 
 .control
 $points
+rusage time
 .endc
 
 .end
