@@ -5,7 +5,7 @@ ebbcurrent design review table
 1 Method
 ========
 
-The plan was reviewed once before any design work, and each later change to it was reviewed once by a reviewer who saw only the requirements and the change. A finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that holds it is named.
+The plan was reviewed once before any design work. Each later change to it was reviewed once by a reviewer who saw only the requirements and the change, before the change was built, except the review of section 5, which was held after the parts it covers were built. A finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 2 Review of the plan
 ====================
@@ -188,3 +188,55 @@ The four cases were read from the plan and the specification. Each is entered be
      - The ss and ff sample takes CI past 60 minutes
      - still open (and listed)
      - The arithmetic holds: 46 states at two corners add about 19 minutes to 43. A first fix (fewer fa_1 states) was found to leave fa_1 incomplete, so it was dropped; the sample will shrink by cells and the total will be stated with the repeated grid passes, sweeps and benches (``plan:release3:budget``).
+
+5 Review of the fits, playback, ring and taper as built
+=======================================================
+
+The choices made where the plan is silent (pairings of test inverters, the charge sources of the table inverter, the ring and chain set-ups, the fault builds and the cost figures) were reviewed once more after they were built. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The published R_eff, Cg and Cd reached no gate
+     - Doubling R_eff left the scaling spread, the step figures and the hand ratios unchanged; the step estimate was its own integral over the tables
+     - serious
+     - The step estimate is 0.69 R_eff (Cload + Cd W of both devices) from the published values; the published Cg and Cd per um are held to a separate transient
+     - ``[[fault]] r_eff_doubled`` (fails ``spec:fits_de_step_worst_pct``); ``tests/test_devices.py::test_stored_charge_swing_matches_transient_integral``
+   * - 2
+     - Gate charge never reached the transient playback
+     - With an ideal input ramp, adding 1.7 fF at the gate moved a delay by 0.001 ps; behind a clkinv_1 it moved by 17.9 ps
+     - serious
+     - Each table and transistor inverter is driven through its own kit clkinv_1, and delays are taken from the ramp
+     - ``tests/test_verify.py`` cases with the gate charge doubled and with its Vds offsets dropped, each of which must fail the playback bound
+   * - 3
+     - The cache key could leave out the table files
+     - A swapped table with unchanged deck text would be a cache hit
+     - serious
+     - Already handled: every file placed beside a deck is a job input whose digest enters the key
+     - ``tests/test_spice.py`` (a changed input file changes the key); the swap fault was caught at 1645.67%
+   * - 4
+     - ``rusage time`` restarts at ``reset``
+     - A deck that resets between points stores only the time since the last reset
+     - minor
+     - No deck resets; each ends with ``rusage time`` and alters sources between transients instead
+     - none; a deck that resets would need a time printed before each reset
+   * - 5
+     - The peak memory was that of one process
+     - RUSAGE_CHILDREN gave 80 MB where the process tree peaked at 329 MB
+     - minor
+     - ``make bench`` samples the resident memory of the whole process tree every 0.1 s
+     - the cold row of ``make bench``
+   * - 6
+     - The ratio of a warm run had no meaning
+     - No deck is simulated, so the ideal time is zero
+     - minor
+     - The ratio is taken over the decks simulated in that run and printed as n/a when there are none
+     - the warm row of ``make bench``

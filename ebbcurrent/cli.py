@@ -5,7 +5,6 @@
 import argparse
 import json
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -58,6 +57,7 @@ class Checks:
     figures: dict = field(default_factory=dict)
     dc_worst: dict = field(default_factory=dict)
     transient_worst: object = None
+    charge_worst: object = None
     fits: list = field(default_factory=list)
     spreads: dict = field(default_factory=dict)
     steps: list = field(default_factory=list)
@@ -70,7 +70,7 @@ def _settle(device_fits):
     return slowest, 12 * slowest * (verify.STEP_LOAD + 5e-15)
 
 
-def run_checks(kinds, corner_name, header, build, playback=True, fitting=True):
+def run_checks(kinds, corner_name, header, build, driver=None, playback=True, fitting=True):
     loaded = load_tables(kinds, corner_name, build)
     checks = Checks()
     checks.fits = [fits.fit_device(kind.key, loaded[kind.key], verify.STEP_LOAD) for kind in kinds]
@@ -81,7 +81,7 @@ def run_checks(kinds, corner_name, header, build, playback=True, fitting=True):
     if playback:
         jobs += [verify.playback_dc_job(kind, loaded[kind.key], corner_name, header) for kind in kinds]
         transient_job, transient_names = verify.playback_tran_job(pairs, loaded, corner_name, header,
-                                                                  slowest)
+                                                                  slowest, driver)
         jobs.append(transient_job)
     if fitting:
         jobs += [verify.inverter_step_job(pairs, corner_name, header, settle),
@@ -92,19 +92,22 @@ def run_checks(kinds, corner_name, header, build, playback=True, fitting=True):
         for kind, result in zip(kinds, results):
             checks.dc_worst[kind.key] = verify.worst_point(
                 verify.playback_dc_points(kind, corner_name, result))
-        transient = verify.playback_tran_points(pairs, results[len(kinds)], transient_names)
+        transient, charges = verify.playback_tran_points(pairs, results[len(kinds)], transient_names,
+                                                         corner_name)
         checks.transient_worst = max(transient, key=lambda point: point.ratio)
+        checks.charge_worst = max(charges, key=lambda point: point.ratio)
         checks.figures["playback.ids_worst_pct"] = max(
             point.error_pct for point in checks.dc_worst.values())
         checks.figures["playback.delay_worst_of_bound"] = checks.transient_worst.ratio
+        checks.figures["playback.gate_charge_worst_of_bound"] = checks.charge_worst.ratio
 
     if fitting:
         step_result, card_result = results[-2:]
-        _fit_checks(checks, kinds, loaded, pairs, step_result, card_result)
+        _fit_checks(checks, kinds, pairs, step_result, card_result)
     return checks
 
 
-def _fit_checks(checks, kinds, loaded, pairs, step_result, card_result):
+def _fit_checks(checks, kinds, pairs, step_result, card_result):
     # scaling law
     checks.spreads = fits.scaling_spreads(checks.fits)
     checks.figures["fits.scaling_spread_pct"] = max(
@@ -124,12 +127,14 @@ def _fit_checks(checks, kinds, loaded, pairs, step_result, card_result):
 
     # first-order delay against the step responses, edge by edge
     delays = verify.step_delays(pairs, step_result)
+    fit_by_key = {fit.key: fit for fit in checks.fits}
     for index, (nfet, pfet) in enumerate(pairs):
         for edge, driver, other in (("fall", nfet, pfet), ("rise", pfet, nfet)):
-            table, partner = loaded[driver.key], loaded[other.key]
             measured = delays[index][edge]
-            differential = fits.tau_differential(table, verify.STEP_LOAD, partner)
-            average = fits.tau_average(table, verify.STEP_LOAD, partner)
+            differential, average = (
+                fits.step_estimate(fit_by_key[driver.key], fit_by_key[other.key],
+                                   verify.STEP_LOAD, method)
+                for method in ("differential", "average"))
             checks.steps.append((nfet.key, pfet.key, edge, measured, differential, average,
                                  fits.error_pct(differential, measured),
                                  fits.error_pct(average, measured)))
@@ -241,7 +246,12 @@ def _print_checks(checks, stream=sys.stdout):
         worst = checks.transient_worst
         line(f"transient playback worst: pair {worst.pair} {worst.edge}, slew {worst.slew * 1e12:.0f} ps, "
              f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_s * 1e12:.2f} ps, "
-             f"table {worst.table_s * 1e12:.2f} ps, ratio {worst.ratio:.3f}")
+             f"table {worst.table_s * 1e12:.2f} ps, ratio {worst.ratio:.3f}"
+             + (f", off the grid: {worst.off_grid}" if worst.off_grid else ""))
+        worst = checks.charge_worst
+        line(f"gate charge playback worst: pair {worst.pair} gate {worst.edge}, slew {worst.slew * 1e12:.0f} ps, "
+             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_s * 1e15:.4f} fC, "
+             f"table {worst.table_s * 1e15:.4f} fC, ratio {worst.ratio:.3f}")
     if checks.fits:
         line()
         line(f"{'device fit':42s} {'edge':>4s} {'Ravg ohm':>9s} {'Rde ohm':>9s} {'Cg fF/um':>9s} "
@@ -329,7 +339,7 @@ def command_run(arguments):
     cells, kinds = _tables_stage(arguments.corner, header, build)
 
     start = time.perf_counter()
-    checks = run_checks(kinds, arguments.corner, header, build)
+    checks = run_checks(kinds, arguments.corner, header, build, cells[studies.RING_CELL])
     print(f"playback and fits: {time.perf_counter() - start:.1f} s wall")
 
     start = time.perf_counter()
@@ -400,10 +410,13 @@ def _bench_environment():
 
 
 def bench_playback():
-    kinds, corner_name, header, _ = _bench_environment()
-    checks = run_checks(kinds, corner_name, header, spice.build_folder(), fitting=False)
-    _print_checks(Checks(dc_worst=checks.dc_worst, transient_worst=checks.transient_worst),
-                  _Commented(sys.stdout))
+    kinds, corner_name, header, cells = _bench_environment()
+    if studies.RING_CELL not in cells:
+        raise SystemExit(f"bench: {studies.RING_CELL}, the playback driver, is not in SIGNOFF_NETLIST")
+    checks = run_checks(kinds, corner_name, header, spice.build_folder(), cells[studies.RING_CELL],
+                        fitting=False)
+    _print_checks(Checks(dc_worst=checks.dc_worst, transient_worst=checks.transient_worst,
+                         charge_worst=checks.charge_worst), _Commented(sys.stdout))
     _print_figures(checks.figures)
     return 0
 
@@ -455,16 +468,50 @@ def command_bench(arguments):
     return BENCHES[arguments.name]()
 
 
+def _tree_rss(root):
+    """Resident memory of a process and all its descendants, in bytes."""
+    parents = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            parents[int(entry.name)] = int(fields[1])
+        except (OSError, IndexError, ValueError):
+            continue
+    members, frontier = {root}, [root]
+    while frontier:
+        current = frontier.pop()
+        children = [pid for pid, parent in parents.items() if parent == current]
+        members.update(children)
+        frontier += children
+    total = 0
+    for pid in members:
+        try:
+            for line in Path(f"/proc/{pid}/status").read_text().splitlines():
+                if line.startswith("VmRSS:"):
+                    total += int(line.split()[1]) * 1024
+        except (OSError, ValueError):
+            continue
+    return total
+
+
 def _timed_run(corner_name, build):
     environ = dict(os.environ, EBBCURRENT_BUILD=str(build))
     start = time.perf_counter()
-    done = subprocess.run([sys.executable, "-m", "ebbcurrent", "run", "--corner", corner_name],
-                          env=environ, capture_output=True, text=True)
-    wall = time.perf_counter() - start
-    if done.returncode != 0:
-        raise spice.SimulationError(f"main job failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    peak = 0
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen([sys.executable, "-m", "ebbcurrent", "run", "--corner", corner_name],
+                                   env=environ, stdout=output, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            peak = max(peak, _tree_rss(process.pid))
+            time.sleep(0.1)
+        wall = time.perf_counter() - start
+        if process.returncode != 0:
+            output.seek(0)
+            raise spice.SimulationError(f"main job failed:\n{output.read()[-3000:]}")
     stats = json.loads((build / REPORTS / "run_stats.json").read_text())
-    return wall, stats
+    return wall, peak, stats
 
 
 def command_measure(arguments):
@@ -472,23 +519,21 @@ def command_measure(arguments):
     with tempfile.TemporaryDirectory(prefix="ebbcurrent-measure-") as folder:
         build = Path(folder) / "build"
         for label in ("cold", "warm"):
-            wall, stats = _timed_run(arguments.corner, build)
-            peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+            wall, peak, stats = _timed_run(arguments.corner, build)
             runs = stats["runs"]
             fresh = [run for run in runs if not run["hit"]]
             analysis = sum(run["analysis_seconds"] or 0.0 for run in fresh)
-            points = sum(run["points"] for run in runs)
-            ideal = analysis / spice.WORKERS
-            ratio = wall / ideal if ideal > 0 else float("nan")
-            rows.append((label, len(runs), len(fresh), points, wall, analysis, ratio, peak))
+            points = sum(run["points"] for run in fresh)
+            ratio = f"{wall / (analysis / spice.WORKERS):6.2f}" if analysis > 0 else f"{'n/a':>6s}"
+            rows.append((label, len(runs), len(fresh), points, wall, analysis, ratio, peak / 2**20))
 
     print(f"{'cache':6s} {'decks':>6s} {'run':>4s} {'points':>10s} {'wall s':>8s} "
           f"{'analysis s':>10s} {'ratio':>6s} {'peak MB':>8s}")
     for label, decks, fresh, points, wall, analysis, ratio, peak in rows:
         print(f"{label:6s} {decks:6d} {fresh:4d} {points:10d} {wall:8.1f} {analysis:10.1f} "
-              f"{ratio:6.2f} {peak:8.0f}")
-    print("ratio is wall time over the ideal, the sum of ngspice analysis times over two "
-          "workers; a warm run simulates nothing, so its ratio is not defined")
+              f"{ratio} {peak:8.0f}")
+    print("ratio: wall time over the sum of ngspice analysis times of the decks run, over two "
+          "workers; peak: resident memory of the whole process tree, sampled every 0.1 s")
     return 0
 
 

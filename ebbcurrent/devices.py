@@ -16,12 +16,29 @@ STEP = 0.025                           # V, grid step of both axes
 RAMP_PER_STEP = 10e-12                 # s, ramp time across one grid step
 SETTLE_STEPS = 18                      # grid steps of time between ramps
 
+# The grid runs 0.4 V past each rail, so that a settled output sits inside the
+# table and an overshoot meets measured reverse conduction.  table2D holds its
+# edge value outside the grid, and a node settled on that edge stopped ngspice
+# with a time step too small.
+MARGIN_STEPS = 16
 
-def grid(vdd, step=STEP):
-    count = int(round(vdd / step)) + 1
-    if abs((count - 1) * step - vdd) > 1e-9:
+
+def _steps(vdd, step):
+    count = int(round(vdd / step))
+    if abs(count * step - vdd) > 1e-9:
         raise ValueError(f"step {step} V does not divide VDD {vdd} V")
-    return np.linspace(0.0, vdd, count)
+    return count
+
+
+def grid(vdd, step=STEP, margin_steps=MARGIN_STEPS):
+    """Both axes, k x step from the margin below 0 V to the margin above VDD."""
+    count = _steps(vdd, step)
+    return np.arange(-margin_steps, count + margin_steps + 1) * step
+
+
+def rails(vdd, step=STEP, margin_steps=MARGIN_STEPS):
+    """Grid indices of 0 V and of VDD."""
+    return margin_steps, margin_steps + _steps(vdd, step)
 
 
 # ------------------------------------------------------------------------------
@@ -54,7 +71,7 @@ def schedule(vdd, step=STEP):
             start = quiet + settle
             stop = start + ramp
             points[fixed] += [(quiet, level), (stop, level)]
-            points[ramped] += [(quiet, 0.0), (start, 0.0), (stop, vdd)]
+            points[ramped] += [(quiet, axis[0]), (start, axis[0]), (stop, axis[-1])]
             windows.append(Window(ramped, float(level), start, stop))
             now = stop
     end = now + settle
@@ -96,7 +113,7 @@ def sweep_job(kind, corner_name, header):
         model_header=header.rstrip(), rail=rail, params=kind.params,
         gate_nodes=gate_nodes, drain_nodes=drain_nodes,
         gate_pwl=pwl_lines(points["gate"]), drain_pwl=pwl_lines(points["drain"]),
-        vdd=f"{vdd:g}", step=f"{STEP:g}",
+        low=f"{grid(vdd)[0]:.6g}", high=f"{grid(vdd)[-1]:.6g}", step=f"{STEP:g}",
         tstep=f"{tmax / 2:.4e}", tstop=f"{stop:.6e}", tmax=f"{tmax:.4e}",
         vgs_expr=vgs_expr, vds_expr=vds_expr)
     count = len(grid(vdd))
@@ -128,7 +145,7 @@ def _ramp_charge(time, current, dc_current, window, axis):
     span = time[inside]
     flow = current[inside] - dc_current
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span))])
-    times = window.start + (window.stop - window.start) * axis / axis[-1]
+    times = window.start + (window.stop - window.start) * (axis - axis[0]) / (axis[-1] - axis[0])
     return np.interp(times, span, charge)
 
 
@@ -143,7 +160,7 @@ def build_table(kind, corner_name, result, version):
         raise spice.SimulationError(f"{result.path('current.dat')}: {len(current)} rows, "
                                     f"{count * count} expected")
     sweep_axis = current[:count, 0]
-    if not np.allclose(sweep_axis, axis, atol=1e-9):
+    if not np.allclose(sweep_axis, axis, rtol=0, atol=1e-9):
         raise spice.SimulationError(f"{result.path('current.dat')}: Vds axis does not match the grid")
     ids = current[:, 1].reshape(count, count)
 
@@ -153,7 +170,7 @@ def build_table(kind, corner_name, result, version):
     gate_charge = {"gate": np.zeros((count, count)), "drain": np.zeros((count, count))}
     drain_charge = {"gate": np.zeros((count, count)), "drain": np.zeros((count, count))}
     for window in windows:
-        index = int(round(window.level / STEP))
+        index = int(round((window.level - axis[0]) / STEP))
         margin = 1e-6 * (window.stop - window.start)
         inside = (time >= window.start - margin) & (time <= window.stop + margin)
         if window.ramped == "gate":
@@ -167,17 +184,23 @@ def build_table(kind, corner_name, result, version):
             gate_charge["drain"][index, :] = _ramp_charge(time, gate_current, 0.0, window, axis)
             drain_charge["drain"][index, :] = _ramp_charge(time, drain_current, dc, window, axis)
 
-    # Vds ramp at Vgs = 0, then Vgs ramps; and the other way round for the drain
+    # From the lowest corner of the grid: the Vds ramp at the lowest Vgs, then
+    # the Vgs ramps, and the other way round for the drain; both charges are
+    # then referred to zero at Vgs = Vds = 0.
+    zero, top = rails(chosen.vdd)
     qg = gate_charge["drain"][0, :][None, :] + gate_charge["gate"]
     qd = drain_charge["gate"][:, 0][:, None] + drain_charge["drain"]
     qg_other = gate_charge["gate"][:, 0][:, None] + gate_charge["drain"]
     qd_other = drain_charge["drain"][0, :][None, :] + drain_charge["gate"]
+    qg, qg_other = qg - qg[zero, zero], qg_other - qg_other[zero, zero]
+    qd, qd_other = qd - qd[zero, zero], qd_other - qd_other[zero, zero]
     swing = max(np.ptp(qg), np.ptp(qd))
     path_error = float(max(np.max(np.abs(qg - qg_other)), np.max(np.abs(qd - qd_other))) / swing)
 
     record = {
         "device": kind.model, "w_um": kind.w_um, "l_um": kind.l_um, "params": kind.params,
         "polarity": kind.polarity, "corner": corner_name, "vdd": chosen.vdd,
+        "step": STEP, "rails": [zero, top],
         "temp": chosen.temp, "cache_key": result.key, "ngspice": version,
         "charge_path_error": path_error,
     }

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import tables
+
 EPS0 = 8.8541878128e-12               # F/m
 EPSROX = 3.9
 STRONG_SPAN = 0.1                     # V below VDD over which Cgg is taken
@@ -41,38 +43,22 @@ def _on_current(table, vds):
     return current
 
 
-def node_charge(driver, other, load, vds):
-    """Charge on the output node in the driver's frame, up to a constant.
-
-    The driver sits at Vgs = VDD and Vds = u; the other device is off with
-    Vds = VDD - u, and its drain charge enters with the opposite sign.
-    """
-    vdd = driver.vds[-1]
-    charge = load * vds + np.interp(vds, driver.vds, driver.qd[-1, :])
-    if other is not None:
-        charge = charge - np.interp(vdd - vds, other.vds, other.qd[0, :])
-    return charge
-
-
 # ------------------------------------------------------------------------------
 #  Delay by the two methods
 # ------------------------------------------------------------------------------
 
-def tau_average(driver, load, other=None):
-    """Charge from VDD to VDD/2 over the mean of Id(VDD, VDD) and Id(VDD, VDD/2)."""
-    vdd = driver.vds[-1]
-    ends = np.array([vdd, vdd / 2])
-    average = float(np.mean(_on_current(driver, ends)))
-    charge = node_charge(driver, other, load, ends)
-    return float(charge[0] - charge[1]) / average
+def tau_average(table, load):
+    """Cload (VOH - V50%) over the mean of Id(VDD, VDD) and Id(VDD, VDD/2)."""
+    vdd = table.vds[-1]
+    average = float(np.mean(_on_current(table, np.array([vdd, vdd / 2]))))
+    return load * (vdd - vdd / 2) / average
 
 
-def tau_differential(driver, load, other=None):
-    """Integral of dQ / Id(VDD, V) from VDD down to VDD/2 on the table grid."""
-    vds = _driver_span(driver)
-    charge = node_charge(driver, other, load, vds)
-    inverse = 1.0 / _on_current(driver, vds)
-    return float(np.sum(-np.diff(charge) * 0.5 * (inverse[1:] + inverse[:-1])))
+def tau_differential(table, load):
+    """Integral of Cload dV / Id(VDD, V) from VDD down to VDD/2 on the table grid."""
+    vds = _driver_span(table)
+    inverse = 1.0 / _on_current(table, vds)
+    return load * float(np.sum(-np.diff(vds) * 0.5 * (inverse[1:] + inverse[:-1])))
 
 
 def effective_resistance(tau, load):
@@ -132,6 +118,8 @@ class DeviceFit:
 
 
 def fit_device(key, table, load):
+    """Fit of one device on the rail-to-rail part of its table."""
+    table = tables.core(table)
     record = table.record
     polarity = record["polarity"]
     return DeviceFit(
@@ -170,6 +158,13 @@ def scaling_spreads(fits):
             "cd": spread_pct([fit.cd_per_um * fit.w_um / k for fit, k in zip(group, kappa)]),
         }
     return spreads
+
+
+def step_estimate(driver, other, load, method):
+    """0.69 R_eff (Cload + Cd W of both devices), from the published values."""
+    resistance = driver.r_differential if method == "differential" else driver.r_average
+    drain = driver.cd_per_um * driver.w_um + other.cd_per_um * other.w_um
+    return math.log(2) * resistance * (load + drain)
 
 
 def error_pct(estimate, reference):

@@ -12,6 +12,7 @@ from pathlib import Path
 GATE_FIELDS = {
     "playback_ids_worst_pct", "ids_worst_pct",
     "playback_delay_worst_of_bound", "delay_worst_of_bound",
+    "playback_gate_charge_worst_of_bound", "gate_charge_worst_of_bound",
     "ccs_rebuilt_worst_of_bound", "rebuilt_worst_of_bound",
     "paths_worst_pct",
     "reference", "kit_median",
@@ -24,6 +25,7 @@ GATE_FIELDS = {
 GATE_FIGURES = {
     "playback.ids_worst_pct",
     "playback.delay_worst_of_bound",
+    "playback.gate_charge_worst_of_bound",
     "ccs.rebuilt_worst_of_bound",
     "paths.worst_pct",
     "ecsm.playback_worst_of_bound",

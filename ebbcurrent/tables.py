@@ -99,3 +99,21 @@ def table2d_text(table, name, scale=1.0):
              "* data, one row per vgs"]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in values]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Rail-to-rail part
+# ------------------------------------------------------------------------------
+
+def core(table):
+    """The part of a table from 0 V to VDD on both axes, chosen by index."""
+    try:
+        zero, top = (int(index) for index in table.record["rails"])
+    except (KeyError, TypeError, ValueError):
+        raise TableError("table record holds no rail indices") from None
+    if not (0 <= zero < top < min(len(table.vgs), len(table.vds))):
+        raise TableError(f"rail indices {zero} and {top} lie outside the table")
+    part = slice(zero, top + 1)
+    record = dict(table.record, rails=[0, top - zero])
+    return Table(vgs=table.vgs[part], vds=table.vds[part], ids=table.ids[part, part],
+                 qg=table.qg[part, part], qd=table.qd[part, part], record=record)

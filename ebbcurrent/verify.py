@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, spice, tables
+from . import devices, netlist, spice, tables
 
 PLAYBACK_SEED = 1                     # seed of the drawn bias points
 DRAWN_POINTS = 200
@@ -26,11 +26,12 @@ def half_step_axis(vdd, step=devices.STEP):
 
 
 def drawn_points(vdd, count=DRAWN_POINTS, seed=PLAYBACK_SEED, step=devices.STEP):
-    """Uniform (Vgs, Vds) draws that miss every grid line by a tenth of a step."""
+    """Uniform (Vgs, Vds) draws over the grid that miss every grid line by a tenth of a step."""
+    axis = devices.grid(vdd, step)
     generator = np.random.default_rng(seed)
     points = []
     while len(points) < count:
-        vgs, vds = generator.uniform(0.0, vdd, 2)
+        vgs, vds = generator.uniform(axis[0], axis[-1], 2)
         offsets = [abs(value / step - round(value / step)) for value in (vgs, vds)]
         if min(offsets) > 0.1:
             points.append((vgs, vds))
@@ -133,7 +134,7 @@ def playback_dc_points(kind, corner_name, result):
     drawn = np.vstack([drawn_points(vdd), [[vdd, vdd]]])
 
     grid_data = _read(result.path("half.dat"), len(half) ** 2)
-    if not np.allclose(grid_data[:len(half), 0], half, atol=1e-9):
+    if not np.allclose(grid_data[:len(half), 0], half, rtol=0, atol=1e-9):
         raise spice.SimulationError(f"{result.path('half.dat')}: sweep axis is off the half steps")
     drawn_data = _read(result.path("drawn.dat"), len(drawn))
 
@@ -174,14 +175,17 @@ def expected_transition(resistance, capacitance):
     return 0.5 * math.log(4.0) * resistance * capacitance
 
 
-def _delay_measures(name, output, half):
+def _delay_measures(name, output, half, inverting=True):
     """Fall and rise delays of one output, input 50% to output 50%."""
-    return [f"meas tran fall_{name} trig v(in) val={half:g} rise=1 targ v({output}) val={half:g} fall=1",
-            f"meas tran rise_{name} trig v(in) val={half:g} fall=1 targ v({output}) val={half:g} rise=1"]
+    into_fall, into_rise = ("rise", "fall") if inverting else ("fall", "rise")
+    return [f"meas tran fall_{name} trig v(in) val={half:g} {into_fall}=1 "
+            f"targ v({output}) val={half:g} fall=1",
+            f"meas tran rise_{name} trig v(in) val={half:g} {into_rise}=1 "
+            f"targ v({output}) val={half:g} rise=1"]
 
 
-def _echo(names, path):
-    return [f'echo "{name} $&{name}" {">" if position == 0 else ">>"} {path}'
+def _echo(names, path, append=False):
+    return [f'echo "{name} $&{name}" {">" if position == 0 and not append else ">>"} {path}'
             for position, name in enumerate(names)]
 
 
@@ -294,17 +298,11 @@ def _table_device(prefix, model_index, gate, drain, polarity):
     source = "0" if polarity > 0 else "vdd"
     if polarity > 0:
         control = f"%vd({drain} {source}) %vd({gate} {source})"
-        reverse = f"%vd({source} {drain}) %vd({gate} {drain}) %id({source} {drain})"
         current, into_gate, into_drain = f"%id({drain} {source})", f"{gate} {source}", f"{drain} {source}"
     else:
         control = f"%vd({source} {drain}) %vd({source} {gate})"
-        reverse = f"%vd({drain} {source}) %vd({drain} {gate}) %id({drain} {source})"
         current, into_gate, into_drain = f"%id({source} {drain})", f"{source} {gate}", f"{source} {drain}"
-
-    # Past the rail the drain acts as the source.  table2D holds its edge value
-    # outside the grid, so each of the two sources is zero in the other's range.
-    lines = [f"A{prefix}i {control} {current} ids_d{model_index}",
-             f"A{prefix}r {reverse} ids_d{model_index}"]
+    lines = [f"A{prefix}i {control} {current} ids_d{model_index}"]
     for terminal, nodes in (("g", into_gate), ("d", into_drain)):
         lines += [f"A{prefix}{terminal} {control} %v({prefix}q{terminal}) q{terminal}_d{model_index}",
                   f"C{prefix}{terminal} {prefix}q{terminal} {prefix}x{terminal} {1 / CHARGE_SCALE:g}",
@@ -313,8 +311,12 @@ def _table_device(prefix, model_index, gate, drain, polarity):
     return lines
 
 
-def playback_tran_job(pairs, loaded, corner_name, header, resistance):
-    """Table inverters beside transistor inverters; resistance bounds the settling."""
+def playback_tran_job(pairs, loaded, corner_name, header, resistance, driver):
+    """Table inverters beside transistor inverters, each behind a clkinv_1 driver.
+
+    The driver makes the gate charge of the inverter under test part of the
+    delay; resistance bounds the settling time.
+    """
     vdd = spice.corner(corner_name).vdd
     kinds = []
     for pair in pairs:
@@ -335,11 +337,15 @@ def playback_tran_job(pairs, loaded, corner_name, header, resistance):
     inverters = []
     for index, (nfet, pfet) in enumerate(pairs):
         inverters += [f"* pair {index}: {nfet.key} with {pfet.key}",
-                      f"Xn{index} outs{index} in 0 0 {nfet.model} {nfet.params}",
-                      f"Xp{index} outs{index} in vdd vdd {pfet.model} {pfet.params}",
-                      f"Cs{index} outs{index} 0 1f"]
-        inverters += _table_device(f"n{index}", index_of[nfet.key], "in", f"outt{index}", +1)
-        inverters += _table_device(f"p{index}", index_of[pfet.key], "in", f"outt{index}", -1)
+                      f"Xds{index} in 0 0 vdd vdd ins{index} {driver.name}",
+                      f"Vgs{index} ins{index} gs{index} 0",
+                      f"Xn{index} outs{index} gs{index} 0 0 {nfet.model} {nfet.params}",
+                      f"Xp{index} outs{index} gs{index} vdd vdd {pfet.model} {pfet.params}",
+                      f"Cs{index} outs{index} 0 1f",
+                      f"Xdt{index} in 0 0 vdd vdd int{index} {driver.name}",
+                      f"Vgt{index} int{index} gt{index} 0"]
+        inverters += _table_device(f"n{index}", index_of[nfet.key], f"gt{index}", f"outt{index}", +1)
+        inverters += _table_device(f"p{index}", index_of[pfet.key], f"gt{index}", f"outt{index}", -1)
         inverters.append(f"Ct{index} outt{index} 0 1f")
 
     points, names = [], []
@@ -355,23 +361,29 @@ def playback_tran_job(pairs, loaded, corner_name, header, resistance):
         points += [f"alter @{cap}{index}[capacitance] = {load:.6g}"
                    for index in range(len(pairs)) for cap in ("cs", "ct")]
         points.append(f"tran {tmax:.4e} {delay + period:.4e} 0 {tmax:.4e}")
+        # the inverter gate falls while the input is high, and rises after
+        falling = (delay, delay + ramp + width)
+        rising = (delay + ramp + width, delay + period)
         measures = []
         for index in range(len(pairs)):
             for circuit in ("s", "t"):
                 measures += _delay_measures(f"{circuit}{index}_p{number}", f"out{circuit}{index}",
-                                            vdd / 2)
+                                            vdd / 2, inverting=False)
+                for edge, (begin, end) in (("fall", falling), ("rise", rising)):
+                    measures.append(f"meas tran charge_{edge}_{circuit}{index}_p{number} "
+                                    f"integ i(Vg{circuit}{index}) from={begin:.6e} to={end:.6e}")
+            for node in (f"gt{index}", f"outt{index}"):
+                measures += [f"meas tran high_{node}_p{number} max v({node})",
+                             f"meas tran low_{node}_p{number} min v({node})"]
         points += measures
 
         # measures live in the plot of their own transient, so write them now
         written = [line.split()[2] for line in measures]
-        echoes = _echo(written, "playback.dat")
-        if names:
-            echoes = [line.replace("} > playback", "} >> playback").replace('" > playback', '" >> playback')
-                      for line in echoes]
-        points += echoes
+        points += _echo(written, "playback.dat", append=bool(names))
         names += written
 
     deck = spice.render("playback_tran.sp", corner=corner_name, model_header=header.rstrip(),
+                        driver=netlist.subckt_text(driver).rstrip(),
                         table_models="\n".join(models), vdd=f"{vdd:g}",
                         delay=f"{delay:.4e}", ramp="1e-11", width="1e-9", period="2e-9",
                         inverters="\n".join(inverters), points="\n".join(points))
@@ -386,6 +398,9 @@ def worst_of_bound(table_delay, spice_delay, allowance=PLAYBACK_ALLOWANCE):
     return abs(table_delay - spice_delay) / max(share * spice_delay, floor)
 
 
+OFF_GRID_RATIO = 1000.0               # a point whose table node leaves the grid fails
+
+
 @dataclass
 class TransientPoint:
     pair: int
@@ -395,20 +410,49 @@ class TransientPoint:
     spice_s: float
     table_s: float
     ratio: float
+    off_grid: str = ""
 
 
 def playback_grid():
     return [(slew, load) for slew in PLAYBACK_SLEWS for load in PLAYBACK_LOADS]
 
 
-def playback_tran_points(pairs, result, names):
+def off_grid(values, node_names, low, high):
+    """The first table node that left [low, high], with its extreme, or an empty text."""
+    for node, name in node_names:
+        peak, trough = values[f"high_{name}"], values[f"low_{name}"]
+        if peak > high or trough < low:
+            extreme = peak if peak > high else trough
+            return f"{node} reached {extreme:.4f} V, grid {low:.4f} to {high:.4f} V"
+    return ""
+
+
+def playback_tran_points(pairs, result, names, corner_name):
+    """Delay points and input-charge points of every pair, edge and stimulus."""
     values = read_named_values(result.path("playback.dat"), names)
-    points = []
+    axis = devices.grid(spice.corner(corner_name).vdd)
+    delays, charges = [], []
     for number, (slew, load) in enumerate(playback_grid()):
         for index in range(len(pairs)):
+            nodes = [(node, f"{node}_p{number}") for node in (f"gt{index}", f"outt{index}")]
+            outside = off_grid(values, nodes, axis[0], axis[-1])
             for edge in ("fall", "rise"):
                 spice_delay = values[f"{edge}_s{index}_p{number}"]
                 table_delay = values[f"{edge}_t{index}_p{number}"]
-                points.append(TransientPoint(index, edge, slew, load, spice_delay, table_delay,
-                                             worst_of_bound(table_delay, spice_delay)))
-    return points
+                ratio = OFF_GRID_RATIO if outside else worst_of_bound(table_delay, spice_delay)
+                delays.append(TransientPoint(index, edge, slew, load, spice_delay, table_delay,
+                                             ratio, outside))
+
+                spice_charge = abs(values[f"charge_{edge}_s{index}_p{number}"])
+                table_charge = abs(values[f"charge_{edge}_t{index}_p{number}"])
+                ratio = OFF_GRID_RATIO if outside else charge_of_bound(table_charge, spice_charge)
+                charges.append(TransientPoint(index, edge, slew, load, spice_charge, table_charge,
+                                              ratio, outside))
+    return delays, charges
+
+
+def charge_of_bound(table_charge, spice_charge, share=PLAYBACK_ALLOWANCE[0]):
+    """Input charge error over 5% of the transistor's, for one gate edge."""
+    if not (np.isfinite(table_charge) and np.isfinite(spice_charge)) or spice_charge <= 0:
+        raise ValueError(f"cannot judge a charge of {table_charge} against {spice_charge}")
+    return abs(table_charge - spice_charge) / (share * spice_charge)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebbcurrent import devices, netlist, spice
+from ebbcurrent import devices, fits, spice, tables
 
 CASES = Path(__file__).parent / "cases"
 
@@ -17,9 +17,12 @@ CASES = Path(__file__).parent / "cases"
 #  Schedule
 # ------------------------------------------------------------------------------
 
-def test_grid_is_73_points_at_25_mV():
+def test_grid_is_73_points_at_25_mV_between_the_rails():
     axis = devices.grid(1.8)
-    assert len(axis) == 73
+    zero, top = devices.rails(1.8)
+    assert len(axis) == 73 + 2 * devices.MARGIN_STEPS
+    assert top - zero == 72
+    assert axis[zero] == 0.0 and axis[top] == pytest.approx(1.8, abs=1e-15)
     assert axis[1] - axis[0] == pytest.approx(0.025)
     with pytest.raises(ValueError):
         devices.grid(1.8, 0.07)
@@ -27,24 +30,19 @@ def test_grid_is_73_points_at_25_mV():
 
 def test_schedule_ramps_every_row_and_level():
     windows, points, stop = devices.schedule(1.8)
-    assert [window.ramped for window in windows] == ["gate"] * 73 + ["drain"] * 73
+    count = len(devices.grid(1.8))
+    assert [window.ramped for window in windows] == ["gate"] * count + ["drain"] * count
     for name in ("gate", "drain"):
         times = [time for time, _ in points[name]]
         assert all(later >= earlier for earlier, later in zip(times, times[1:]))
-        assert max(value for _, value in points[name]) == pytest.approx(1.8)
+        assert max(value for _, value in points[name]) == pytest.approx(2.2)
+        assert min(value for _, value in points[name]) == pytest.approx(-0.4)
     assert stop > windows[-1].stop
 
 
 # ------------------------------------------------------------------------------
 #  Stored charge against a separate transient
 # ------------------------------------------------------------------------------
-
-def _kinds_at_042():
-    kinds = netlist.inventory([netlist.read_cell("sky130_fd_sc_hd__fa_1")])
-    chosen = {kind.polarity: kind for kind in kinds if kind.w_um == pytest.approx(0.42)}
-    assert set(chosen) == {1, -1}
-    return chosen[1], chosen[-1]
-
 
 def _transient_job(kind, header, vdd):
     # Gate ramp at Vds = 0, drain ramp with the gate off, and with the gate on a
@@ -72,19 +70,16 @@ def _read_charges(path):
     return values
 
 
-def test_stored_charge_swing_matches_transient_integral(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+def test_stored_charge_swing_matches_transient_integral(narrow_tables, tmp_path):
     corner = spice.corner("tt")
-    header = spice.model_header("tt")
-    kinds = _kinds_at_042()
-    jobs = [devices.sweep_job(kind, "tt", header) for kind in kinds]
-    jobs += [_transient_job(kind, header, corner.vdd) for kind in kinds]
-    results = spice.run_jobs(jobs, header, build=tmp_path)
-    version = spice.ngspice_version()
+    header = narrow_tables.header
+    kinds = narrow_tables.kinds
+    results = spice.run_jobs([_transient_job(kind, header, corner.vdd) for kind in kinds],
+                             header, build=tmp_path)
 
-    for index, kind in enumerate(kinds):
-        table = devices.build_table(kind, "tt", results[index], version)
-        measured = _read_charges(results[index + 2].path("charge.txt"))
+    for kind, result in zip(kinds, results):
+        table = tables.core(narrow_tables.tables[kind.key])
+        measured = _read_charges(result.path("charge.txt"))
 
         # the table stores source-referred magnitudes, so a pfet's charges change sign
         gate_swing = kind.polarity * measured["gate_charge"]
@@ -94,14 +89,23 @@ def test_stored_charge_swing_matches_transient_integral(tmp_path, monkeypatch):
         assert table.qg[-1, 0] - table.qg[0, 0] == pytest.approx(gate_swing, rel=0.005)
         assert table.qd[0, -1] - table.qd[0, 0] == pytest.approx(drain_swing, rel=0.005)
 
+        # published per-um values, back to charge
+        vdd = corner.vdd
+        assert fits.gate_capacitance(table) * kind.w_um * vdd == pytest.approx(gate_swing, rel=0.005)
+        assert fits.drain_capacitance(table) * kind.w_um * vdd == pytest.approx(drain_swing, rel=0.005)
+
         # with the gate on, the stored charge rests on the DC subtraction
         assert table.qd[-1, -1] - table.qd[-1, 0] == pytest.approx(on_swing, rel=0.01)
         assert table.record["charge_path_error"] < 0.02
         assert np.all(np.diff(table.ids[-1, :]) >= 0)
 
 
-def test_grid_follows_the_corner_supply():
-    for vdd, count in ((1.6, 65), (1.8, 73), (1.95, 79)):
-        axis = devices.grid(vdd)
-        assert len(axis) == count
-        assert axis[-1] == pytest.approx(vdd)
+@pytest.mark.parametrize("step", [0.025, 0.0125])
+def test_rail_to_rail_part_follows_the_corner_supply(step):
+    for vdd in (1.6, 1.8, 1.95):
+        axis = devices.grid(vdd, step)
+        zero, top = devices.rails(vdd, step)
+        count = int(round(vdd / step)) + 1
+        assert top - zero + 1 == count
+        assert np.array_equal(axis[zero:top + 1], np.arange(count) * step)
+        assert axis[top] == pytest.approx(vdd, abs=1e-12)

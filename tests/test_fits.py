@@ -44,14 +44,13 @@ def test_average_current_by_hand():
     assert fits.tau_average(table, load) == pytest.approx(2 * load / (3 * conductance), rel=1e-9)
 
 
-def test_drain_charge_of_both_devices_adds_to_the_load():
-    # 0.5 fF/V of drain charge on each device acts as 1 fF more load
-    current = lambda vgs, vds: 1e-4 * np.ones_like(vds)
-    plain = make_table(ids=current, qd=lambda vgs, vds: 0 * vds)
-    loaded = make_table(ids=current, qd=lambda vgs, vds: 0.5e-15 * vds)
-    with_charge = fits.tau_differential(loaded, 10e-15, loaded)
-    assert with_charge == pytest.approx(fits.tau_differential(plain, 11e-15), rel=1e-9)
-    assert fits.tau_average(loaded, 10e-15, loaded) == pytest.approx(11e-15 * 0.9 / 1e-4, rel=1e-9)
+def test_step_estimate_from_the_published_values():
+    # 0.69 x 7000 ohm x (10 fF + 0.4 fF/um x 0.5 um + 0.25 fF/um x 1.0 um)
+    driver = fits.DeviceFit("n", "n", 0.5, "fall", 7000.0, 7100.0, 1.2e-15, 0.4e-15, 1.5e-15)
+    other = fits.DeviceFit("p", "p", 1.0, "rise", 11000.0, 11000.0, 1.0e-15, 0.25e-15, 1.3e-15)
+    expected = math.log(2) * 7100.0 * (10e-15 + 0.2e-15 + 0.25e-15)
+    assert fits.step_estimate(driver, other, 10e-15, "differential") == pytest.approx(expected)
+    assert fits.step_estimate(driver, other, 10e-15, "average") == pytest.approx(expected * 7000 / 7100)
 
 
 def test_no_on_current_fails():

@@ -55,9 +55,10 @@ def point(error_pct, vgs=0.5):
 
 def test_half_step_axis():
     axis = verify.half_step_axis(VDD)
-    assert len(axis) == 72
-    assert axis[0] == pytest.approx(0.5 * devices.STEP)
-    assert axis[-1] == pytest.approx(VDD - 0.5 * devices.STEP)
+    grid = devices.grid(VDD)
+    assert len(axis) == len(grid) - 1
+    assert axis[0] == pytest.approx(grid[0] + 0.5 * devices.STEP)
+    assert axis[-1] == pytest.approx(grid[-1] - 0.5 * devices.STEP)
     assert np.allclose(np.diff(axis), devices.STEP)
 
 
@@ -66,7 +67,8 @@ def test_drawn_points():
     assert points.shape == (200, 2)
     assert np.array_equal(points, verify.drawn_points(VDD))
     assert not np.array_equal(points, verify.drawn_points(VDD, seed=verify.PLAYBACK_SEED + 1))
-    assert np.all((points >= 0.0) & (points <= VDD))
+    grid = devices.grid(VDD)
+    assert np.all((points >= grid[0]) & (points <= grid[-1]))
 
     nearest = np.round(points / devices.STEP) * devices.STEP
     assert np.min(np.abs(points - nearest)) > 0.1 * devices.STEP
@@ -287,11 +289,20 @@ def test_pairings_cover_every_device():
         verify.pairings([kind for kind in kinds if kind.polarity > 0])
 
 
-def test_table_device_has_forward_and_reverse_current():
+def test_table_device_sources_and_senses():
     lines = verify._table_device("n0", 3, "in", "out", +1)
     assert lines[0] == "An0i %vd(out 0) %vd(in 0) %id(out 0) ids_d3"
-    assert lines[1] == "An0r %vd(0 out) %vd(in out) %id(0 out) ids_d3"
+    assert "Fn0g in 0 Vn0g 1" in lines and "Fn0d out 0 Vn0d 1" in lines
     lines = verify._table_device("p0", 4, "in", "out", -1)
     assert lines[0] == "Ap0i %vd(vdd out) %vd(vdd in) %id(vdd out) ids_d4"
-    assert lines[1] == "Ap0r %vd(out vdd) %vd(out in) %id(out vdd) ids_d4"
-    assert "Fp0d vdd out Vp0d 1" in lines
+    assert "Fp0g vdd in Vp0g 1" in lines and "Fp0d vdd out Vp0d 1" in lines
+
+
+def test_node_off_the_grid_in_either_direction():
+    values = {"high_int0_p0": 1.9, "low_int0_p0": -0.1, "high_outt0_p0": 2.3, "low_outt0_p0": 0.0}
+    nodes = [("int0", "int0_p0"), ("outt0", "outt0_p0")]
+    assert verify.off_grid(values, nodes, -0.4, 2.2) == "outt0 reached 2.3000 V, grid -0.4000 to 2.2000 V"
+    values["high_outt0_p0"] = 2.2
+    assert verify.off_grid(values, nodes, -0.4, 2.2) == ""
+    values["low_int0_p0"] = -0.41
+    assert "int0 reached -0.4100 V" in verify.off_grid(values, nodes, -0.4, 2.2)

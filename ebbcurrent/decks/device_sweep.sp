@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 
 * drain current over the grid
-dc Vd 0 $vdd $step Vg 0 $vdd $step
+dc Vd $low $high $step Vg $low $high $step
 let ids = -i(Vd)
 wrdata current.dat ids
 destroy all

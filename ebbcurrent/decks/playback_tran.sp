@@ -4,11 +4,12 @@
 * ==============================================================================
 
 $model_header
+$driver
 
 $table_models
 
 * ------------------------------------------------------------------------------
-*  Input and inverters
+*  Input, clkinv_1 drivers and inverters
 * ------------------------------------------------------------------------------
 
 Vdd     vdd    0      $vdd
