@@ -214,8 +214,8 @@ The choices made where the plan is silent (pairings of test inverters, the charg
      - Gate charge never reached the transient playback
      - With an ideal input ramp, adding 1.7 fF at the gate moved a delay by 0.001 ps; behind a clkinv_1 it moved by 17.9 ps
      - serious
-     - Each table and transistor inverter is driven through its own kit clkinv_1, and delays are taken from the ramp
-     - ``tests/test_verify.py`` cases with the gate charge doubled and with its Vds offsets dropped, each of which must fail the playback bound
+     - Each table and transistor inverter is driven through its own kit clkinv_1, delays are taken from the ramp, and the charge drawn by each gate edge is compared as well (``playback.gate_charge_worst_of_bound``, 5% of the transistor's charge)
+     - ``tests/test_playback.py``: the gate charge doubled fails both bounds; the gate charge without its Vds offsets fails the charge bound, while the delay bound alone stayed at 0.15 for it
    * - 3
      - The cache key could leave out the table files
      - A swapped table with unchanged deck text would be a cache hit
@@ -240,3 +240,39 @@ The choices made where the plan is silent (pairings of test inverters, the charg
      - minor
      - The ratio is taken over the decks simulated in that run and printed as n/a when there are none
      - the warm row of ``make bench``
+
+6 Review of the measured margin past the rails
+==============================================
+
+With the clkinv_1 drivers in place, ngspice stopped with a time step too small at the first input edge after a settled state, because a settled output sat exactly on the edge of the table grid, where table2D holds its edge value. The change proposed to sweep every device 0.2 V past each rail, drop the source-drain-exchanged current source, cover the margin in the DC playback and print any excursion past the grid. It was reviewed before it was built. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A margin of 0.2 V is smaller than the playback's own excursions
+     - At a 10 ps input the transistor reference's gate node reached 2.33 V and -0.43 V, and a table run with a 0.2 V margin ran away and stopped
+     - serious
+     - The margin was set to 0.4 V from the excursions measured in the playback's own set-up (the fastest slew is 17 ps; the transistor gate nodes stayed within -0.19 V and 2.074 V), with headroom; it is to be derived again at each new corner
+     - finding 2, which fails any point that leaves the grid; ``plan:release3:corners``
+   * - 2
+     - An excursion past the grid was only printed
+     - At 10 ps and 2 fF a node 0.205 V past the edge moved a delay by 2% and the figure still passed
+     - serious
+     - The maximum and minimum of every table gate and output node are measured at every point, and a point that leaves the grid gets a ratio of 1000 with the node, its extreme and the grid limits
+     - ``tests/test_verify.py::test_node_off_the_grid_in_either_direction``
+   * - 3
+     - The rail-to-rail part was not exactly the old grid
+     - ``np.arange`` from -0.2 V gives -5.55e-17 for zero and loses the Vgs = 0 row when selected by value
+     - minor
+     - Both axes are k x step for whole k, the rails are chosen by index and stored in the record
+     - ``tests/test_devices.py::test_rail_to_rail_part_follows_the_corner_supply`` at 25 and 12.5 mV for 1.60, 1.80 and 1.95 V
+
+The reviewer also measured that the DC half-step error in the margin band is about one point above the error inside the rails. With the 0.4 V margin the worst DC point moved into the band (4.25% on nfet_01v8 W 0.42 at Vgs 0.3375 V, Vds -0.3375 V), against 3.01% inside the rails.

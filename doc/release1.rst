@@ -39,7 +39,7 @@ The inventory reads the eight cells from the kit's netlists and keeps each insta
 3 Device tables
 ===============
 
-Each device is swept in one deck: a DC sweep of Vds over Vgs from 0 to VDD in 25 mV steps (73 by 73 points at 1.8 V) and one transient of gate ramps at every Vds row and drain ramps at every Vgs level, each ramp moving 25 mV every 10 ps after a quiet hold. Gate and drain charge are the integrals of the terminal currents less the DC current of the same deck, taken along one path and checked along the other. The table file holds the axes, Ids, Qg and Qd on the grid, and a record of the device, its parameter text, W, L, polarity, corner, cache key, ngspice version and the path difference of the charges.
+Each device is swept in one deck: a DC sweep of Vds over Vgs in 25 mV steps and one transient of gate ramps at every Vds row and drain ramps at every Vgs level, each ramp moving 25 mV every 10 ps after a quiet hold. Both axes run 0.4 V past each rail (105 points at 1.8 V), so that a settled output lies inside the table and an overshoot meets measured reverse conduction. The part from 0 to VDD is the 73 by 73 grid of the plan, chosen by index, and every fit and capacitance uses that part alone. Gate and drain charge are the integrals of the terminal currents less the DC current of the same deck, taken along one path and checked along the other. The table file holds the axes, Ids, Qg and Qd on the grid, and a record of the device, its parameter text, W, L, polarity, corner, cache key, ngspice version and the path difference of the charges.
 
 The charge checks below compare the stored swing with a separate transient of the same device, measured by ``tests/test_devices.py``. The gate-on drain swing comes from a drain ramped down and up with the gate at VDD, so that its DC current cancels.
 
@@ -52,27 +52,27 @@ The charge checks below compare the stored swing with a separate transient of th
      - Separate transient (fC)
    * - nfet_01v8 W 0.42
      - gate, Vds = 0
-     - 0.94908
+     - 0.94910
      - 0.94911
    * - nfet_01v8 W 0.42
      - drain, gate off
-     - 0.29904
+     - 0.29905
      - 0.29904
    * - nfet_01v8 W 0.42
      - drain, gate on
-     - 0.40406
+     - 0.40409
      - 0.40385
    * - pfet_01v8_hvt W 0.42
      - gate, Vds = 0
-     - 0.77010
+     - 0.77011
      - 0.77018
    * - pfet_01v8_hvt W 0.42
      - drain, gate off
-     - 0.19291
+     - 0.19292
      - 0.19291
    * - pfet_01v8_hvt W 0.42
      - drain, gate on
-     - 0.31442
+     - 0.31452
      - 0.31374
 
 Note that a ramp of 1 ps a step left the pfet gate charge 0.36% short, because its gate lags the ramp by about 0.3 ps. A ramp that starts on the corner of the previous move read the drain charge 0.3% low, so every ramp starts after a hold.
@@ -80,7 +80,7 @@ Note that a ramp of 1 ps a step left the pfet gate charge 0.36% short, because i
 4 Table playback
 ================
 
-In the DC run each table2D source stands beside its transistor at bias points that the sweep never sampled: the 72 by 72 half-step offsets and 200 points drawn with seed 1. In the transient run each nfet is paired with each pfet, and the table inverter (current, gate charge and drain charge as table sources) is compared with the transistor inverter at slews of 17, 77 and 330 ps and loads of 2.1, 9.3 and 27 fF, on both edges. Reverse conduction past a rail is carried by a second current source with source and drain exchanged, because table2D holds its edge value outside the grid. The worst points are listed below.
+In the DC run each table2D source stands beside its transistor at bias points that the sweep never sampled: the 104 by 104 half-step offsets of the whole grid and 200 points drawn over it with seed 1. In the transient run each nfet is paired with each pfet. The table inverter (current, gate charge and drain charge as table sources) and the transistor inverter are each driven through a kit clkinv_1, so that the gate charge loads a real driver, at slews of 17, 77 and 330 ps and loads of 2.1, 9.3 and 27 fF, on both edges. The delay from the input ramp and the charge drawn by each gate edge are compared, and a point whose table node leaves the grid fails with a ratio of 1000. The worst points are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,16 @@ In the DC run each table2D source stands beside its transistor at bias points th
      - Value
      - Limit
    * - ids_worst_pct
-     - nfet_01v8 W 0.42 at Vgs 0.9875 V, Vds 0.0125 V (1.7303 uA against 1.6745 uA)
-     - 3.01
+     - nfet_01v8 W 0.42 at Vgs 0.3375 V, Vds -0.3375 V, in the margin (-1.7721 uA against -1.8509 uA); inside the rails the worst is 3.01 at Vgs 0.9875 V, Vds 0.0125 V
+     - 4.25
      - at most 5
    * - delay_worst_of_bound
-     - nfet W 0.65 with pfet W 0.42, rising, 17 ps into 2.1 fF (61.66 ps against 61.21 ps)
-     - 0.145
+     - nfet W 0.42 with pfet W 0.42, rising, 17 ps into 2.1 fF (77.83 ps against 77.66 ps)
+     - 0.044
+     - at most 1
+   * - gate_charge_worst_of_bound
+     - nfet W 0.65 with pfet W 0.42, gate falling, 17 ps into 9.3 fF (2.5849 fC against 2.5839 fC)
+     - 0.008
      - at most 1
 
 5 First-order fits
@@ -115,38 +119,38 @@ The fits follow the inverter delay methods of the lecture "MOS Inverter Dynamic 
      - Cgg (fF/um)
    * - nfet_01v8 W 0.42
      - fall
-     - 7535
-     - 7516
+     - 7421
+     - 7402
      - 1.2554
      - 0.3956
      - 1.5133
    * - nfet_01v8 W 0.65
      - fall
-     - 4755
-     - 4743
-     - 1.2589
+     - 4644
+     - 4633
+     - 1.2590
      - 0.3956
      - 1.5136
    * - pfet_01v8_hvt W 0.42
      - rise
-     - 25753
-     - 25501
+     - 25504
+     - 25254
      - 1.0187
      - 0.2552
      - 1.3476
    * - pfet_01v8_hvt W 0.84
      - rise
-     - 12911
-     - 12817
+     - 12665
+     - 12572
      - 1.0092
      - 0.2552
      - 1.3467
    * - pfet_01v8_hvt W 1.0
      - rise
-     - 10936
-     - 10863
+     - 10688
+     - 10616
      - 1.0029
-     - 0.2551
+     - 0.2552
      - 1.3461
 
 5.1 Scaling law
@@ -163,13 +167,13 @@ With kappa = W / Wu and Wu the least width of each model, R kappa and C / kappa 
      - Cg (%)
      - Cd (%)
    * - nfet_01v8
-     - 2.40
-     - 2.39
+     - 3.25
+     - 3.24
      - 0.28
      - 0.01
    * - pfet_01v8_hvt
-     - 1.10
-     - 1.42
+     - 0.69
+     - 0.53
      - 1.57
      - 0.01
 
@@ -178,7 +182,7 @@ With kappa = W / Wu and Wu the least width of each model, R kappa and C / kappa 
 
 The gate capacitance in strong inversion is compared with Coxe (L - 2 DLC) + CGSO + CGDO, where TOXE, DLC, CGSO and CGDO are those of the bin that ngspice picks for the kit's parameter text (nfet: TOXE 4.148 nm, DLC 9.879 nm, CGSO and CGDO 0.2449 fF/um; pfet: 4.23 nm, -2.56 nm, 0.0593 fF/um). The hand values are 1.5741 fF/um for the nfet and 1.3850 fF/um for the pfet, so the ratios are 0.961 and 0.972.
 
-Each tau is compared with a direct step response (1 ps input edge) of an inverter made of an nfet and a pfet of the inventory into 10 fF. The estimates hold the drain charge of both devices but not the input coupling, which is the known error of a step-input first-order model. The comparison is listed below.
+Each tau is compared with a direct step response (1 ps input edge) of an inverter made of an nfet and a pfet of the inventory into 10 fF. The estimate is 0.69 R_eff (Cload + Cd W of both devices), built from the published values of the table above, so that an error in R_eff or Cd moves it. It leaves out the input coupling, which is the known error of a step-input first-order model. The comparison is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -193,92 +197,92 @@ Each tau is compared with a direct step response (1 ps input edge) of an inverte
    * - 0.42 / 0.42
      - fall
      - 56.47
-     - 52.70
+     - 52.71
      - 52.84
-     - 6.68
+     - 6.67
      - 6.43
    * - 0.42 / 0.42
      - rise
      - 191.72
-     - 179.88
-     - 181.67
-     - 6.18
-     - 5.24
+     - 179.83
+     - 181.62
+     - 6.20
+     - 5.27
    * - 0.42 / 0.84
      - fall
      - 58.78
-     - 53.31
-     - 53.45
-     - 9.30
-     - 9.06
+     - 53.26
+     - 53.40
+     - 9.39
+     - 9.15
    * - 0.42 / 0.84
      - rise
      - 98.14
-     - 90.40
-     - 91.07
-     - 7.89
-     - 7.21
+     - 90.46
+     - 91.13
+     - 7.83
+     - 7.14
    * - 0.42 / 1.0
      - fall
      - 59.62
-     - 53.54
-     - 53.68
-     - 10.19
-     - 9.95
+     - 53.47
+     - 53.61
+     - 10.31
+     - 10.08
    * - 0.42 / 1.0
      - rise
      - 83.72
-     - 76.61
-     - 77.12
-     - 8.49
-     - 7.87
+     - 76.69
+     - 77.21
+     - 8.40
+     - 7.77
    * - 0.65 / 0.42
      - fall
      - 36.31
-     - 33.26
-     - 33.34
-     - 8.40
-     - 8.17
+     - 33.28
+     - 33.37
+     - 8.33
+     - 8.10
    * - 0.65 / 0.42
      - rise
      - 197.67
-     - 181.59
-     - 183.40
-     - 8.13
-     - 7.22
+     - 181.43
+     - 183.22
+     - 8.22
+     - 7.31
    * - 0.65 / 0.84
      - fall
      - 37.75
-     - 33.64
-     - 33.72
-     - 10.89
-     - 10.66
+     - 33.63
+     - 33.71
+     - 10.92
+     - 10.69
    * - 0.65 / 0.84
      - rise
      - 101.07
      - 91.25
      - 91.93
-     - 9.72
-     - 9.05
+     - 9.71
+     - 9.04
    * - 0.65 / 1.0
      - fall
      - 38.27
-     - 33.78
-     - 33.87
-     - 11.73
-     - 11.50
+     - 33.76
+     - 33.84
+     - 11.79
+     - 11.57
    * - 0.65 / 1.0
      - rise
      - 86.18
-     - 77.32
-     - 77.85
-     - 10.28
-     - 9.67
+     - 77.36
+     - 77.88
+     - 10.24
+     - 9.63
 
 6 Ring oscillator
 =================
 
-An 11-stage ring of clkinv_1, each stage loaded only by the next, is started with its first node held low. Five periods after the first two give tau_p = 1 / (2 n f) = 29.20 ps. One clkinv_1 stage in a chain of five, driven through two stages and loaded by two, falls in 28.56 ps and rises in 29.75 ps, a mean 0.15% from the ring. The first-order estimate 0.69 R_eff (Cd + Cg) of clkinv_1, with its two pfets in parallel, is 13.60 ps by the differential equation and 13.66 ps by average current, 53% short of the ring. The estimate leaves out the input slope, which in the ring is as slow as the output, so this row is printed without a bound.
+An 11-stage ring of clkinv_1, each stage loaded only by the next, is started with its first node held low. Five periods after the first two give tau_p = 1 / (2 n f) = 29.20 ps. One clkinv_1 stage in a chain of five, driven through two stages and loaded by two, falls in 28.56 ps and rises in 29.75 ps, a mean 0.15% from the ring. The first-order estimate 0.69 R_eff (Cd + Cg) of clkinv_1, with its two pfets in parallel, is 13.37 ps by the differential equation and 13.43 ps by average current, 54% short of the ring. The estimate leaves out the input slope, which in the ring is as slow as the output, so this row is printed without a bound.
 
 7 Tapered buffer
 ================
@@ -290,12 +294,12 @@ The swept chains scale every clkinv_1 device by a^i, use the nearest whole numbe
 8 Error histograms
 ==================
 
-The histograms of ``reports/first_order_errors.png`` show the signed error of both first-order estimates against the step responses (12 edges), the ring (one period) and the chains (26 chains). The step estimates lie 5 to 12% short, the ring estimate 53% short and the chain estimates 16 to 44% short. The chain error is largest where each stage is lightly loaded and the input slope weighs most. The estimates are reports only and are never written to Liberty.
+The histograms of ``reports/first_order_errors.png`` show the signed error of both first-order estimates against the step responses (12 edges), the ring (one period) and the chains (26 chains). The step estimates lie 5 to 12% short, the ring estimate 54% short and the chain estimates 19 to 45% short. The chain error is largest at small a, where each stage is lightly loaded and its input slope weighs most. The estimates are reports only and are never written to Liberty.
 
 9 Sign-off rows
 ===============
 
-The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed below. The first two are accuracy gates.
+The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed below. The first three are accuracy gates.
 
 .. list-table::
    :header-rows: 1
@@ -304,13 +308,16 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - Value
      - Limit
    * - playback.ids_worst_pct
-     - 3.01
+     - 4.25
      - at most 5
    * - playback.delay_worst_of_bound
-     - 0.145
+     - 0.044
+     - at most 1
+   * - playback.gate_charge_worst_of_bound
+     - 0.008
      - at most 1
    * - fits.scaling_spread_pct
-     - 2.40
+     - 3.25
      - at most 10
    * - fits.cg_hand_ratio_n
      - 0.961
@@ -319,19 +326,19 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - 0.972
      - 0.7 to 1.43
    * - fits.de_step_worst_pct
-     - 11.73
+     - 11.79
      - at most 25
    * - fits.avg_step_worst_pct
-     - 11.50
+     - 11.57
      - at most 35
    * - ring.tau_p_ps
      - 29.20
      - printed
    * - ring.stage_check_pct
-     - 0.15
+     - 0.16
      - at most 10
    * - ring.tau_error_pct, ring.tau_error_avg_pct
-     - -53.4, -53.2
+     - -54.2, -54.0
      - printed (stretch)
    * - taper.slide_aopt_error_pct
      - 0.71
@@ -346,4 +353,4 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - 0
      - at most 5
 
-The two planted faults of this release are caught by sign-off's faults check on a value: W taken in metres turns ``fits.cg_hand_ratio_n`` into 961573, and the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1645.67.
+The planted faults of this release are caught by sign-off's faults check on a value: W taken in metres turns ``fits.cg_hand_ratio_n`` into 961573, the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1645.67, and an effective resistance written at twice its value fails ``fits.de_step_worst_pct``.
