@@ -39,7 +39,7 @@ The findings of the review of the plan are listed below, numbered as in that rev
      - A swapped lookup asks for tables that do not exist
      - serious
      - The patch exchanges the arrays of the two W 0.42 tables after loading and keeps their records
-     - ``[[fault]] np_tables_swapped``, caught by ``spec:playback_ids_worst_pct`` at 1645.67%; ``tests/test_faults.py`` keeps the patch applicable
+     - ``[[fault]] np_tables_swapped``, caught by ``spec:playback_ids_worst_pct`` at 1671.22%; ``tests/test_faults.py`` keeps the patch applicable
    * - 4
      - Release 1 named a Liberty that does not exist
      - Sign-off's model checks stop with no lib in any corner
@@ -221,7 +221,7 @@ The choices made where the plan is silent (pairings of test inverters, the charg
      - A swapped table with unchanged deck text would be a cache hit
      - serious
      - Already handled: every file placed beside a deck is a job input whose digest enters the key
-     - ``tests/test_spice.py`` (a changed input file changes the key); the swap fault was caught at 1645.67%
+     - ``tests/test_spice.py`` (a changed input file changes the key); the swap fault was caught at 1671.22%
    * - 4
      - ``rusage time`` restarts at ``reset``
      - A deck that resets between points stores only the time since the last reset

@@ -353,4 +353,39 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - 0
      - at most 5
 
-The planted faults of this release are caught by sign-off's faults check on a value: W taken in metres turns ``fits.cg_hand_ratio_n`` into 961573, the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1645.67, and an effective resistance written at twice its value fails ``fits.de_step_worst_pct``.
+The planted faults of this release are caught by sign-off's faults check on a value: W taken in metres turns ``fits.cg_hand_ratio_n`` into 961575, the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1671.22, and an effective resistance written at twice its value turns ``fits.de_step_worst_pct`` into 87.60.
+
+10 Run cost
+===========
+
+``make bench`` runs the main job twice in a scratch folder, first from an empty cache and then from the cache it filled, with two workers. The figures below were measured on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cache
+     - Decks
+     - Decks simulated
+     - Data points
+     - Wall (s)
+     - ngspice analysis (s)
+     - Wall over ideal
+     - Peak memory (MB)
+   * - cold
+     - 16
+     - 16
+     - 814319
+     - 125.6
+     - 95.1
+     - 2.64
+     - 663
+   * - warm
+     - 16
+     - 0
+     - 0
+     - 6.8
+     - 0
+     - n/a
+     - 286
+
+The ideal is the sum of ngspice's analysis times over two workers. Most of the difference is model loading, about 5 s a deck, and the two long decks (transient playback and the taper sweep, about 45 s each), which run while the other worker has little to do.

@@ -10,7 +10,8 @@ The flow runs in stages that hand files to each other under `build/`. The stages
 |---|---|---|---|
 | Inventory | the kit's cell netlists | distinct devices (model, W and L in um, parameter text as written) | `ebbcurrent.netlist` |
 | Device sweeps | device list | `build/tables/CORNER/MODEL_wW_lL.npz` | `ebbcurrent.devices`, `ebbcurrent.tables` |
-| DC playback | tables | worst current error of table2D sources at unsampled bias | `ebbcurrent.verify` |
+| Fits and studies | tables, ring and chain runs | R_eff, Cg and Cd per um, ring and taper figures, histograms | `ebbcurrent.fits`, `ebbcurrent.studies`, `ebbcurrent.reports` |
+| Verification | tables, direct runs | DC and transient table playback, step responses, model-card hand values | `ebbcurrent.verify` |
 
 Every simulation goes through one runner (`ebbcurrent.spice`). Decks are templates under `ebbcurrent/decks/`, filled with `string.Template`, and each deck holds a whole table. Results are cached under `build/cache/KEY/`, where the key is the SHA-256 of the rendered deck, the ngspice version (the `ngspice-NN` of `ngspice --version`) and the digests of every model file that the header reaches. Runs go to a pool of two joblib workers, one run folder each, with ngspice held to one thread. A run that exits non-zero, prints an error line or leaves a data file missing or short raises `SimulationError`, and nothing is defaulted.
 
@@ -18,7 +19,7 @@ The project's own decks load `libs.tech/combined/sky130.lib.spice` at the corner
 
 ### 1.1 Device tables
 
-Each distinct (model, W, L) is swept once per corner with the body at its rail. One deck runs the 73 by 73 DC sweep of Vds over Vgs (0 to VDD in 25 mV steps) and one transient of gate ramps at every Vds row and drain ramps at every Vgs level. Terminal charge is the integral of the gate and drain source currents along those ramps, less the DC current of the same deck, so it holds the overlap and junction charge. A pfet is swept with its source and body at VDD and stored in source-referred magnitudes, with polarity -1 in the file's record.
+Each distinct (model, W, L) is swept once per corner with the body at its rail. One deck runs the DC sweep of Vds over Vgs in 25 mV steps and one transient of gate ramps at every Vds row and drain ramps at every Vgs level. The grid runs 0.4 V past each rail, so that a settled output lies inside the table, and the part from 0 to VDD is the 73 by 73 grid from which every fit is taken. Terminal charge is the integral of the gate and drain source currents along those ramps, less the DC current of the same deck, so it holds the overlap and junction charge. A pfet is swept with its source and body at VDD and stored in source-referred magnitudes, with polarity -1 in the file's record.
 
 ### 1.2 Sign-off
 
@@ -41,4 +42,6 @@ make run     # installs into .venv and runs the main job at tt
 make test    # unit tests, a build from an empty cache, the pending list and sign-off
 ```
 
-`make test` fails when sign-off fails or when a row of `signoff/pending` names an accuracy gate.
+`make test` fails when sign-off fails or when a row of `signoff/pending`, or an item that sign-off left open, is an accuracy gate. Two more targets serve measurement: `make bench` runs the main job from a cold and a warm cache and prints decks, points, wall and analysis time and peak memory, and `make report` writes the histograms and figures of a run into `reports/`.
+
+The datasheet of Release 1 is `doc/release1.rst`, and the design review table is `doc/design_review.rst`.
