@@ -96,17 +96,21 @@ def pwl_lines(points, pairs_per_line=6):
 #  Sweep job
 # ------------------------------------------------------------------------------
 
+def orientation(kind, vdd, gate="g", drain="d"):
+    """Source rail and the node order of sources that drive Vgs and Vds as magnitudes."""
+    if kind.polarity > 0:
+        return "0", f"{gate} s", f"{drain} s"
+    return f"{vdd:g}", f"s {gate}", f"s {drain}"
+
+
 def sweep_job(kind, corner_name, header):
     chosen = spice.corner(corner_name)
     vdd = chosen.vdd
     windows, points, stop = schedule(vdd)
     tmax = RAMP_PER_STEP / 2
-    if kind.polarity > 0:
-        rail, gate_nodes, drain_nodes = "0", "g s", "d s"
-        vgs_expr, vds_expr = "v(g)-v(s)", "v(d)-v(s)"
-    else:
-        rail, gate_nodes, drain_nodes = f"{vdd:g}", "s g", "s d"
-        vgs_expr, vds_expr = "v(s)-v(g)", "v(s)-v(d)"
+    rail, gate_nodes, drain_nodes = orientation(kind, vdd)
+    vgs_expr = "v({})-v({})".format(*gate_nodes.split())
+    vds_expr = "v({})-v({})".format(*drain_nodes.split())
     deck = spice.render(
         "device_sweep.sp",
         model=kind.model, corner=corner_name,

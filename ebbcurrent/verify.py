@@ -64,12 +64,8 @@ def playback_dc_job(kind, table, corner_name, header):
     vdd = spice.corner(corner_name).vdd
     half = half_step_axis(vdd)
     drawn = np.vstack([drawn_points(vdd), [[vdd, vdd]]])
-    if kind.polarity > 0:
-        rail, gate_nodes, drain_nodes = "0", "g s", "d s"
-        drawn_gate_nodes, drawn_drain_nodes = "gx s", "dx s"
-    else:
-        rail, gate_nodes, drain_nodes = f"{vdd:g}", "s g", "s d"
-        drawn_gate_nodes, drawn_drain_nodes = "s gx", "s dx"
+    rail, gate_nodes, drain_nodes = devices.orientation(kind, vdd)
+    _, drawn_gate_nodes, drawn_drain_nodes = devices.orientation(kind, vdd, "gx", "dx")
     deck = spice.render(
         "playback_dc.sp",
         model=kind.model, params=kind.params, corner=corner_name,
