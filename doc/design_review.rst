@@ -5,7 +5,7 @@ ebbcurrent design review table
 1 Method
 ========
 
-The plan was reviewed once before any design work. Each later change to it was reviewed once by a reviewer who saw only the requirements and the change. The rules for parts not built yet (section 3, B) and the margin past the rails (section 6) were reviewed before they were built. The Release 1 spine (section 3, A) and the fits, playback, ring and taper (section 5) were reviewed after they were built, and the fixes of those reviews were made afterwards. A finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that holds it is named.
+The plan was reviewed once before any design work. Each later change to it was reviewed once by a reviewer who saw only the requirements and the change. The rules for the parts not built yet (the cases of section 4, reviewed with section 3) and the margin past the rails (section 6) were reviewed before they were built. The Release 1 spine (section 3) and the fits, playback, ring and taper (section 5) were reviewed after they were built, and the fixes of those reviews were made afterwards. A finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 2 Review of the plan
 ====================
