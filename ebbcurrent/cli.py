@@ -245,13 +245,13 @@ def _print_checks(checks, stream=sys.stdout):
                  f"{point.table_a:11.4e} {point.error_pct:8.3f}")
         worst = checks.transient_worst
         line(f"transient playback worst: pair {worst.pair} {worst.edge}, slew {worst.slew * 1e12:.0f} ps, "
-             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_s * 1e12:.2f} ps, "
-             f"table {worst.table_s * 1e12:.2f} ps, ratio {worst.ratio:.3f}"
+             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_value * 1e12:.2f} ps, "
+             f"table {worst.table_value * 1e12:.2f} ps, ratio {worst.ratio:.3f}"
              + (f", off the grid: {worst.off_grid}" if worst.off_grid else ""))
         worst = checks.charge_worst
         line(f"gate charge playback worst: pair {worst.pair} gate {worst.edge}, slew {worst.slew * 1e12:.0f} ps, "
-             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_s * 1e15:.4f} fC, "
-             f"table {worst.table_s * 1e15:.4f} fC, ratio {worst.ratio:.3f}")
+             f"load {worst.load * 1e15:.1f} fF, spice {worst.spice_value * 1e15:.4f} fC, "
+             f"table {worst.table_value * 1e15:.4f} fC, ratio {worst.ratio:.3f}")
     if checks.fits:
         line()
         line(f"{'device fit':42s} {'edge':>4s} {'Ravg ohm':>9s} {'Rde ohm':>9s} {'Cg fF/um':>9s} "

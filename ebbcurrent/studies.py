@@ -57,10 +57,13 @@ def inverter_rc(cell, fit_by_key):
                       cd, cg)
 
 
+def mean_resistance(rc, method):
+    return 0.5 * (rc.r_fall[method] + rc.r_rise[method])
+
+
 def first_order_tau(rc, method, load):
     """0.69 R_eff C, with R_eff the mean of the pull-down and pull-up."""
-    resistance = 0.5 * (rc.r_fall[method] + rc.r_rise[method])
-    return FIRST_ORDER * resistance * load
+    return FIRST_ORDER * mean_resistance(rc, method) * load
 
 
 # ------------------------------------------------------------------------------
@@ -186,8 +189,7 @@ def taper_job(cell, corner_name, header, cin, ratios, resistance):
                      f"meas tran second{index} trig v(in) val={vdd / 2:g} fall=1 "
                      f"targ v({output}) val={vdd / 2:g} cross=2"]
         names += [f"first{index}", f"second{index}"]
-    measures += [f'echo "{name} $&{name}" {">" if position == 0 else ">>"} taper.dat'
-                 for position, name in enumerate(names)]
+    measures += verify.echo_lines(names, "taper.dat")
 
     # the slowest edge is a chain's last stage into the whole load
     settle = 10 * resistance * load / 2 + 20 * CHAIN_RAMP
@@ -216,7 +218,7 @@ def chain_delays(result, ratios):
 def chain_estimate(rc, ratio, cin, method):
     """First-order chain delay: each stage 0.69 R (Cd + next load), scaled by a^i."""
     count = stage_count(ratio)
-    resistance = 0.5 * (rc.r_fall[method] + rc.r_rise[method])
+    resistance = mean_resistance(rc, method)
     total = 0.0
     for stage in range(count):
         scale = ratio ** stage

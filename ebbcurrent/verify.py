@@ -180,7 +180,8 @@ def _delay_measures(name, output, half, inverting=True):
             f"targ v({output}) val={half:g} rise=1"]
 
 
-def _echo(names, path, append=False):
+def echo_lines(names, path, append=False):
+    """Control lines that write each measure as "name value" to a data file."""
     return [f'echo "{name} $&{name}" {">" if position == 0 and not append else ">>"} {path}'
             for position, name in enumerate(names)]
 
@@ -196,7 +197,7 @@ def inverter_step_job(pairs, corner_name, header, settle):
     measures = []
     for index in range(len(pairs)):
         measures += _delay_measures(str(index), f"out{index}", vdd / 2)
-    measures += _echo([line.split()[2] for line in measures], "step.dat")
+    measures += echo_lines([line.split()[2] for line in measures], "step.dat")
     rise_start = 20e-12
     fall_start = rise_start + settle
     tmax = spice.max_step(STEP_RAMP, STEP_RAMP)
@@ -375,7 +376,7 @@ def playback_tran_job(pairs, loaded, corner_name, header, resistance, driver):
 
         # measures live in the plot of their own transient, so write them now
         written = [line.split()[2] for line in measures]
-        points += _echo(written, "playback.dat", append=bool(names))
+        points += echo_lines(written, "playback.dat", append=bool(names))
         names += written
 
     deck = spice.render("playback_tran.sp", corner=corner_name, model_header=header.rstrip(),
@@ -403,8 +404,8 @@ class TransientPoint:
     edge: str
     slew: float
     load: float
-    spice_s: float
-    table_s: float
+    spice_value: float                # s for a delay, C for a gate charge
+    table_value: float
     ratio: float
     off_grid: str = ""
 

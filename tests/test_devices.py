@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebbcurrent import devices, fits, spice, tables
+from ebbcurrent import devices, fits, spice, tables, verify
 
 CASES = Path(__file__).parent / "cases"
+CHARGES = ("gate_charge", "drain_charge", "drain_down", "drain_up")
 
 
 # ------------------------------------------------------------------------------
@@ -61,15 +62,6 @@ def _transient_job(kind, header, vdd):
     return spice.Job(name=f"charge check {kind.key}", deck=deck, outputs={"charge.txt": 0})
 
 
-def _read_charges(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    assert set(values) == {"gate_charge", "drain_charge", "drain_down", "drain_up"}
-    return values
-
-
 def test_stored_charge_swing_matches_transient_integral(narrow_tables, tmp_path):
     corner = spice.corner("tt")
     header = narrow_tables.header
@@ -79,7 +71,7 @@ def test_stored_charge_swing_matches_transient_integral(narrow_tables, tmp_path)
 
     for kind, result in zip(kinds, results):
         table = tables.core(narrow_tables.tables[kind.key])
-        measured = _read_charges(result.path("charge.txt"))
+        measured = verify.read_named_values(result.path("charge.txt"), CHARGES)
 
         # the table stores source-referred magnitudes, so a pfet's charges change sign
         gate_swing = kind.polarity * measured["gate_charge"]

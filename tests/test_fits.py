@@ -30,7 +30,7 @@ def make_table(ids=None, qg=None, qd=None, w_um=0.5, polarity=1):
 def test_linear_current_gives_one_over_g():
     # Id(VDD, V) = g V, so the integral is (C / g) ln 2 and R_eff is 1 / g
     conductance = 1e-4
-    table = make_table(ids=lambda vgs, vds: conductance * vds * vgs / VDD, qd=lambda vgs, vds: 0 * vds)
+    table = make_table(ids=lambda vgs, vds: conductance * vds * vgs / VDD)
     load = 10e-15
     tau = fits.tau_differential(table, load)
     assert fits.effective_resistance(tau, load) == pytest.approx(1 / conductance, rel=1e-3)
@@ -39,7 +39,7 @@ def test_linear_current_gives_one_over_g():
 def test_average_current_by_hand():
     # Iavg = (g VDD + g VDD / 2) / 2, tau = C (VDD / 2) / Iavg = 2 C / (3 g)
     conductance = 1e-4
-    table = make_table(ids=lambda vgs, vds: conductance * vds * vgs / VDD, qd=lambda vgs, vds: 0 * vds)
+    table = make_table(ids=lambda vgs, vds: conductance * vds * vgs / VDD)
     load = 10e-15
     assert fits.tau_average(table, load) == pytest.approx(2 * load / (3 * conductance), rel=1e-9)
 

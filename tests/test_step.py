@@ -7,7 +7,7 @@ from string import Template
 
 import pytest
 
-from ebbcurrent import netlist, spice
+from ebbcurrent import netlist, spice, verify
 
 CASES = Path(__file__).parent / "cases"
 SLEW = 10e-12                          # s, input 20% to 80%
@@ -27,8 +27,8 @@ def _job(header, tmax, tag):
 
 
 def _figures(result):
-    values = dict(line.split() for line in result.path("step.txt").read_text().splitlines())
-    return float(values["delay"]), float(values["slew"])
+    values = verify.read_named_values(result.path("step.txt"), ["delay", "slew"])
+    return values["delay"], values["slew"]
 
 
 def test_step_rule_matches_a_quarter_step(tmp_path, monkeypatch):
