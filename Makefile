@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 CONFIG := signoff/ebbcurrent.toml
 STAMP  := $(VENV)/.installed
 
-.PHONY: run test bench report venv clean
+.PHONY: run lib test bench report venv clean
 
 # ------------------------------------------------------------------------------
 #  Environment
@@ -30,14 +30,18 @@ venv: $(STAMP)
 run: $(STAMP)
 	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
 
+# the Liberty and its clkinv_8 sample, from the cache where it holds the runs
+lib: $(STAMP)
+	$(BIN)/python -m ebbcurrent lib --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The tables are rebuilt from an empty cache, so sign-off judges a fresh build.
+# Tables and library are rebuilt from an empty cache, so sign-off judges a fresh build.
 test: $(STAMP)
 	$(BIN)/python -m pytest
-	rm -rf build/cache build/runs build/tables
+	rm -rf build/cache build/runs build/tables build/lib
 	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
 	status=0; \
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG) || status=1; \

@@ -276,3 +276,49 @@ With the clkinv_1 drivers in place, ngspice stopped with a time step too small a
      - ``tests/test_devices.py::test_rail_to_rail_part_follows_the_corner_supply`` at 25 and 12.5 mV for 1.60, 1.80 and 1.95 V
 
 The reviewer also measured that the DC half-step error in the margin band is about one point above the error inside the rails. With the 0.4 V margin the worst DC point moved into the band (4.25% on nfet_01v8 W 0.42 at Vgs 0.3375 V, Vds -0.3375 V), against 3.01% inside the rails.
+
+7 Review of the Release 2 plan
+==============================
+
+The Release 2 part of the plan was reviewed once before its design work, by a reviewer who was given only the requirements, the plan and sign-off's manual. The findings, numbered as in that review, and the test or run that covers each are listed below. Step 2.1 builds the NLDM path; the CCS rebuild, the charge reference and the receiver rows come with step 2.2, and mapping with step 2.4, so their covering parts are named by the row of ``signoff/pending`` that holds them until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The CCS rebuild interpolated current at a fixed voltage
+     - clkinv_8, A rising, slew 1.075 ns and 1.19 fF: direct 3.00 ps, rebuild -17.75 ps
+     - serious
+     - Time per volt and the start time are interpolated, the current into the target load is C over that, and a rebuild miss also triggers refinement
+     - step 2.2 (``plan:ccs:rebuild``): the ccs bench's gate row and a test that repeats the clkinv_8 case from committed vectors
+   * - 14
+     - Yosys could not map with the eight planned cells
+     - ABC's genlib reader cannot detect the buffer gate, and the default script warns that the network is combinational
+     - serious
+     - buf_1 joins the library and the tables; ABC runs an explicit combinational script
+     - buf_1 is in the inventory (``tests/test_netlist.py::test_kit_inventory``: nfet 0.52 um and pfet 0.79 um) and in the written library; the mapping run comes with step 2.4 (``plan:mapping:yosys``)
+   * - 15
+     - The CI budget left out model loading and repeat passes
+     - 39 decks a pass at 5.2 s of loading, benches of 56 decks and a repeat pass on fa_1 came to 56 to 62 minutes
+     - serious
+     - Centres run in the grid's own deck, a cell's states share one deck split only by the quarter rule, and each step prints its time
+     - ``tests/test_characterise.py::test_split_by_quarter`` and ``::test_dispatch_longest_first``; the centres are points of the same batch in ``characterise.run_pass``; CI's step times printed by ``.ci/run``
+   * - 16
+     - The CCS charge reference differed between sections, and the receiver rows were not gates
+     - Ten points spaced evenly in voltage integrate to +3.7% against the spanned swing
+     - moderate
+     - One reference, C_index (V_last - V_first) with its sign; both receiver rows are gates in the gate rule of ``make test``
+     - step 2.2 (``plan:ccs:charge``, ``plan:receiver:bench``)
+   * - 17
+     - Excluding a cell broke mapping and timed paths
+     - With fa_1 excluded Yosys stops on the designs that instantiate it; with clkinv_8 excluded ABC fails
+     - serious
+     - Designs and paths use only the cells that the written Liberty holds; an excluded inverter, NAND2 or buffer fails the mapping check with that reason
+     - step 2.4 (``plan:mapping:yosys``); the writer's exclusion list is built now (``tests/test_liberty.py::test_dropped_state_is_not_written``, ``tests/test_stages.py``)

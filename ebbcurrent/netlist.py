@@ -22,6 +22,7 @@ CELLS = (
     "sky130_fd_sc_hd__fa_1",
     "sky130_fd_sc_hd__clkinv_8",
     "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__buf_1",
     "sky130_fd_sc_hd__clkinv_1",
 )
 
@@ -74,7 +75,11 @@ class DeviceKind:
 
     @property
     def key(self) -> str:
-        return f"{self.model}_w{self.w_um:.4g}_l{self.l_um:.4g}"
+        return kind_key(self.model, self.w_um, self.l_um)
+
+
+def kind_key(model: str, w_um: float, l_um: float) -> str:
+    return f"{model}_w{w_um:.4g}_l{l_um:.4g}"
 
 
 # ------------------------------------------------------------------------------
@@ -308,7 +313,7 @@ def read_cell(cell: str, kit: str = KIT, root=None) -> Cell:
 _FET = re.compile(r"(?<![a-z])([np])fet(?![a-z])")
 
 
-def _polarity(device: Device) -> int:
+def polarity(device: Device) -> int:
     match = _FET.search(device.model[len(DEVICE_PREFIX):])
     if match is None:
         raise _fail(device.path, device.line, f"model {device.model} is neither an nfet nor a pfet")
@@ -327,7 +332,7 @@ def inventory(cells) -> list[DeviceKind]:
     owners = {}
     for (model, w_um, l_um), devices in sorted(groups.items(), key=lambda item: item[0]):
         first = devices[0]
-        kind = DeviceKind(model, w_um, l_um, first.params, _polarity(first),
+        kind = DeviceKind(model, w_um, l_um, first.params, polarity(first),
                           tuple(f"{device.cell}/{device.name}" for device in devices))
 
         # Refuse sizes that print to the same key, because their files would

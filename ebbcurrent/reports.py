@@ -1,6 +1,8 @@
 # ==============================================================================
-#  reports.py  error histograms of the first-order estimates
+#  reports.py  histograms of first-order errors and the kit median
 # ==============================================================================
+
+from pathlib import Path
 
 import matplotlib
 
@@ -38,6 +40,91 @@ def first_order_histograms(groups, path, caption):
         axis.tick_params(labelsize=7)
     axes[0][0].set_ylabel("count", fontsize=8)
     axes[0][0].legend(fontsize=7)
+    figure.text(0.01, 0.01, caption, fontsize=6, color="dimgray")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+#  Kit median by arc class
+# ------------------------------------------------------------------------------
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+
+
+def read_reference(path):
+    """Rows of sign-off's reference CSV as (cell, pin, output, table, own_ps, kit_ps)."""
+    import csv
+
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: reference table is missing")
+    rows = []
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != REFERENCE_COLUMNS:
+            raise ValueError(f"{path}: header {header} is not {','.join(REFERENCE_COLUMNS)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                cell, arc, _, table, _, own, kit = row
+                pin, output = arc.split("@")[0].split("-")
+                own, kit = float(own), float(kit)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unparsed row {','.join(row)!r}") from None
+            if table not in TABLES:
+                raise ValueError(f"{path}:{number}: table {table} is not a delay or transition")
+            if not (np.isfinite(own) and np.isfinite(kit)) or kit <= 0:
+                raise ValueError(f"{path}:{number}: {own} against {kit} ps cannot be compared")
+            rows.append((cell, pin, output, table, own, kit))
+    if not rows:
+        raise ValueError(f"{path}: no row")
+    return rows
+
+
+def arc_classes(senses):
+    """unate or non-unate for each (cell, pin, output), from the senses of its states."""
+    found = {}
+    for key, sense in senses:
+        found.setdefault(key, set()).add(sense)
+    return {key: "unate" if len(values) == 1 else "non-unate" for key, values in found.items()}
+
+
+def median_by_class(rows, classes):
+    """Signed errors in % by (class, table), with their count and median absolute error."""
+    grouped = {}
+    for cell, pin, output, table, own, kit in rows:
+        if (cell, pin, output) not in classes:
+            raise ValueError(f"{cell} {pin} to {output} is in the reference but not in the Liberty")
+        grouped.setdefault((classes[(cell, pin, output)], table), []).append(100.0 * (own - kit) / kit)
+    return {key: np.array(values) for key, values in sorted(grouped.items())}
+
+
+def kit_median_histograms(grouped, path, caption):
+    """One panel an arc class and table, each with its median absolute error."""
+    kinds = sorted({kind for kind, _ in grouped}, key=lambda kind: kind != "unate")
+    figure, axes = plt.subplots(len(kinds), len(TABLES), figsize=(12, 2.8 * len(kinds)),
+                                squeeze=False)
+    for row, kind in enumerate(kinds):
+        for column, table in enumerate(TABLES):
+            axis = axes[row][column]
+            errors = grouped.get((kind, table))
+            if errors is None:
+                axis.set_axis_off()
+                continue
+            # a few negative delays at slow slews lie far out, so they are counted
+            low, high = np.percentile(errors, [0.5, 99.5])
+            low, high = min(np.floor(low / 5) * 5, -5.0), max(np.ceil(high / 5) * 5, 5.0)
+            outside = int(np.count_nonzero((errors < low) | (errors > high)))
+            axis.hist(np.clip(errors, low, high), bins=np.arange(low, high + 2.5, 2.5))
+            axis.axvline(0.0, color="black", linewidth=0.6)
+            axis.set_title(f"{kind} {table}, {len(errors)} points\nmedian |error| "
+                           f"{np.median(np.abs(errors)):.1f}%, {outside} at the ends", fontsize=8)
+            axis.set_xlabel("own against kit (%)", fontsize=8)
+            axis.tick_params(labelsize=7)
+        axes[row][0].set_ylabel("count", fontsize=8)
     figure.text(0.01, 0.01, caption, fontsize=6, color="dimgray")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, dpi=90)

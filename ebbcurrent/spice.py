@@ -15,6 +15,7 @@ from functools import lru_cache
 from pathlib import Path
 from string import Template
 
+import numpy as np
 from joblib import Parallel, delayed
 
 DECKS = Path(__file__).parent / "decks"
@@ -187,6 +188,7 @@ class Job:
     deck: str
     outputs: dict                     # data file name -> least number of rows
     inputs: dict = field(default_factory=dict)   # file name -> text placed beside the deck
+    points: int = 0                   # transient points, which order the pool
 
 
 def _digest(text):
@@ -198,6 +200,64 @@ def cache_key(job, version, header_models):
     parts += [_digest(Path(path).read_bytes()) for path in header_models]
     parts += [f"{name}\n{_digest(text)}" for name, text in sorted(job.inputs.items())]
     return _digest("\n".join(parts))
+
+
+# ------------------------------------------------------------------------------
+#  Binary raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Every plot of an ngspice binary raw file, as name -> array, in file order.
+
+    A deck that writes with appendwrite leaves one plot per write, so a file
+    holds the transients of a whole loop.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SimulationError(f"{path}: raw file is missing ({error})") from None
+    plots = []
+    position = 0
+    while position < len(data):
+        marker = data.find(b"Binary:\n", position)
+        if marker < 0:
+            raise SimulationError(f"{path}: plot {len(plots) + 1} has no binary section")
+        header = data[position:marker].decode("ascii", errors="replace").splitlines()
+        names, count, points, flags = [], None, None, ""
+        reading = False
+        for line in header:
+            if reading and line.startswith("\t"):
+                words = line.split()
+                if len(words) < 3:
+                    raise SimulationError(f"{path}: unparsed variable line {line!r}")
+                names.append(words[1].lower())
+                continue
+            reading = False
+            key, _, value = line.partition(":")
+            if key == "No. Variables":
+                count = int(value)
+            elif key == "No. Points":
+                points = int(value)
+            elif key == "Flags":
+                flags = value.strip()
+            elif key == "Variables":
+                reading = True
+        if count is None or points is None or len(names) != count:
+            raise SimulationError(f"{path}: plot {len(plots) + 1} has a garbled header")
+        if flags != "real":
+            raise SimulationError(f"{path}: plot {len(plots) + 1} is {flags or 'unflagged'}, not real")
+        start = marker + len(b"Binary:\n")
+        size = 8 * count * points
+        if start + size > len(data):
+            raise SimulationError(f"{path}: plot {len(plots) + 1} is short")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start)
+        values = values.reshape(points, count)
+        plots.append({name: values[:, column].copy() for column, name in enumerate(names)})
+        position = start + size
+    if not plots:
+        raise SimulationError(f"{path}: raw file holds no plot")
+    return plots
 
 
 # ------------------------------------------------------------------------------
@@ -219,6 +279,8 @@ def log_figures(log_text):
 
 
 def _data_rows(path):
+    if Path(path).suffix == ".raw":
+        return len(read_raw(path))
     rows = 0
     with open(path) as stream:
         for line in stream:
@@ -325,6 +387,11 @@ def _execute(job, key, build):
     if not hit:
         folder, elapsed = _run_one(job, key, build)
         entry = _store(key, job, folder, elapsed, build)
+
+        # The cache now holds the data files, so the run folder keeps only its
+        # deck and log, to avoid a second copy of every waveform.
+        for name in job.outputs:
+            (folder / name).unlink()
     record = json.loads((entry / "manifest.json").read_text())
     return Result(job.name, key, entry, hit, record.get("seconds", 0.0),
                   record.get("analysis_seconds"), record.get("points", 0))
@@ -349,7 +416,17 @@ def run_jobs(jobs, header, build=None):
     if len(jobs) == 1:
         results = [_execute(jobs[0], keys[0], build)]
     else:
-        results = Parallel(n_jobs=WORKERS, backend="loky")(
-            delayed(_execute)(job, key, build) for job, key in zip(jobs, keys))
+        # longest first, so that a long deck never starts while the other worker idles
+        order = dispatch_order(jobs)
+        done = Parallel(n_jobs=WORKERS, backend="loky")(
+            delayed(_execute)(jobs[index], keys[index], build) for index in order)
+        results = [None] * len(jobs)
+        for index, result in zip(order, done):
+            results[index] = result
     history.extend(results)
     return results
+
+
+def dispatch_order(jobs):
+    """Indices of the jobs, most transient points first, ties in their given order."""
+    return sorted(range(len(jobs)), key=lambda index: -jobs[index].points)

@@ -453,3 +453,43 @@ def charge_of_bound(table_charge, spice_charge, share=PLAYBACK_ALLOWANCE[0]):
     if not (np.isfinite(table_charge) and np.isfinite(spice_charge)) or spice_charge <= 0:
         raise ValueError(f"cannot judge a charge of {table_charge} against {spice_charge}")
     return abs(table_charge - spice_charge) / (share * spice_charge)
+
+
+# ------------------------------------------------------------------------------
+#  Pin capacitance against the devices
+# ------------------------------------------------------------------------------
+
+@dataclass
+class PinRatio:
+    cell: str
+    pin: str
+    liberty: float                    # F, the written capacitance
+    devices: float                    # F, sum of Cg W of the gates on the pin
+    ratio: float
+
+
+def pin_device_ratios(capacitances, cells, fits_by_key):
+    """Each pin's Liberty capacitance over the sum of Cg W of the devices it drives.
+
+    capacitances maps (cell, pin) to F; cells maps names to netlist cells; the
+    fits give Cg per um by device kind.
+    """
+    ratios = []
+    for (cell_name, pin), capacitance in sorted(capacitances.items()):
+        if cell_name not in cells:
+            raise ValueError(f"{cell_name} is in the Liberty but not in the netlist")
+        gates = [device for device in cells[cell_name].devices if device.gate == pin]
+        if not gates:
+            raise ValueError(f"{cell_name} pin {pin} drives no device gate")
+        total = 0.0
+        for device in gates:
+            key = netlist.kind_key(device.model, device.w_um, device.l_um)
+            if key not in fits_by_key:
+                raise ValueError(f"{cell_name} pin {pin}: no fit for {key}")
+            total += fits_by_key[key].cg_per_um * device.w_um
+        if not (np.isfinite(capacitance) and capacitance > 0):
+            raise ValueError(f"{cell_name} pin {pin}: capacitance {capacitance} is not positive")
+        ratios.append(PinRatio(cell_name, pin, capacitance, total, capacitance / total))
+    if not ratios:
+        raise ValueError("no pin to compare")
+    return ratios

@@ -24,6 +24,7 @@ DEVICE_COUNT = {
     "sky130_fd_sc_hd__fa_1":     28,
     "sky130_fd_sc_hd__clkinv_8": 20,
     "sky130_fd_sc_hd__nand2_1":   4,
+    "sky130_fd_sc_hd__buf_1":     4,
     "sky130_fd_sc_hd__clkinv_1":  3,
 }
 
@@ -61,13 +62,15 @@ def test_kit_inventory():
 
     assert [(kind.model, kind.w_um, kind.l_um, kind.polarity) for kind in kinds] == [
         (NFET, 0.42, 0.15, +1),
+        (NFET, 0.52, 0.15, +1),
         (NFET, 0.65, 0.15, +1),
         (PFET, 0.42, 0.15, -1),
+        (PFET, 0.79, 0.15, -1),
         (PFET, 0.84, 0.15, -1),
         (PFET, 1.0,  0.15, -1),
     ]
     assert kinds[0].key == "sky130_fd_pr__nfet_01v8_w0.42_l0.15"
-    assert kinds[4].key == "sky130_fd_pr__pfet_01v8_hvt_w1_l0.15"
+    assert kinds[6].key == "sky130_fd_pr__pfet_01v8_hvt_w1_l0.15"
 
     # raw text against the parsed cells
     raw = Counter()

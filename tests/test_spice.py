@@ -321,6 +321,10 @@ def test_run_folder_spiceinit(fake, tmp_path):
     assert fake.runs[0]["spiceinit"].splitlines() == SPICEINIT_LINES
     assert (folder / ".spiceinit").read_text().splitlines() == SPICEINIT_LINES
 
+    # the data file lives in the cache only
+    assert (folder / "deck.sp").is_file() and (folder / "ngspice.log").is_file()
+    assert not (folder / "out.dat").exists() and result.path("out.dat").is_file()
+
 
 @pytest.mark.parametrize("name", ["out.dat", "ngspice.log", "deck.sp"])
 def test_tampered_entry_runs_again(fake, tmp_path, name):

@@ -1,0 +1,636 @@
+# ==============================================================================
+#  characterise.py  cell decks, arc measurements and grid refinement
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import netlist, spice
+
+ALLOWANCE     = (0.05, 2e-12)         # share and s, max(5%, 2 ps)
+REFINE_SHARE  = 0.5                   # a centre misses past half the allowance
+PASSES        = 3
+START         = 10e-12                # s, input edge after the operating point
+SETTLE_TAUS   = 5.0                   # output time constants allowed after the ramp
+SETTLE_FLOOR  = 30e-12                # s, added to every hold
+SETTLED_SHARE = 0.01                  # of VDD, output distance from its rail at an edge's end
+HOLD_GROWTH   = 4.0                   # hold factor of a retry after an unsettled point
+RETRY_SHARE   = 0.8                   # of the measured transition, for a retry's step
+RETRIES       = 2
+QUARTER       = 4                     # a deck holds at most a quarter of a stage's points
+RAILS         = {+1: "VGND", -1: "VPWR"}
+
+
+class CharacteriseError(spice.SimulationError):
+    pass
+
+
+class NotSettled(CharacteriseError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Loads and drive from the device fits
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drive:
+    """First-order electrical view of one cell, for time steps and holds."""
+    cell: str
+    net_capacitance: dict             # net -> F, gate and drain charge of the devices on it
+    strongest: dict                   # (net, polarity) -> ohm, every device on the net in parallel
+    weakest_path: dict                # (net, polarity) -> ohm, slowest channel path to the rail
+    internal: tuple                   # nets that drive gates inside the cell
+
+    def transition_floor(self, output, load, ramp):
+        """Lower estimate of the output's 20% to 80% time, both edges.
+
+        A slow input ramp passes the cell's high-gain region slowly, so the
+        output slews over about the geometric mean of its RC time and the
+        ramp; half of that stayed under every measured clkinv_8 transition.
+        A point that turns out faster is run again with a finer step.
+        """
+        resistance = min(self.strongest[(output, polarity)] for polarity in (+1, -1))
+        rc = 0.5 * math.log(4.0) * resistance * (load + self.net_capacitance[output])
+        return max(rc, 0.5 * math.sqrt(rc * ramp))
+
+    def hold(self, output, load, ramp):
+        """Time after an input edge starts by which every node should have settled."""
+        slowest = max(self.weakest_path[(output, polarity)] for polarity in (+1, -1))
+        tau = slowest * (load + self.net_capacitance[output])
+        for net in self.internal:
+            tau += max(self.weakest_path[(net, polarity)] for polarity in (+1, -1)) \
+                * self.net_capacitance[net]
+        return ramp + SETTLE_TAUS * tau + SETTLE_FLOOR
+
+
+@dataclass(frozen=True)
+class Branch:
+    """Devices of one polarity that share gate, drain and source, folded into one."""
+    name: str
+    drain: str
+    source: str
+    resistance: float                 # ohm, the fold's devices in parallel
+
+
+def _channel_paths(branches, net, rail, seen=()):
+    """Every simple channel path from net to rail, as lists of branches."""
+    if net == rail:
+        yield []
+        return
+    for branch in branches:
+        if branch.name in seen:
+            continue
+        if branch.drain == net:
+            other = branch.source
+        elif branch.source == net:
+            other = branch.drain
+        else:
+            continue
+        for rest in _channel_paths(branches, other, rail, seen + (branch.name,)):
+            yield [branch] + rest
+
+
+def drive(cell, fits_by_key):
+    """Drive of a cell from per-device fits keyed by DeviceKind.key."""
+    def fit(device):
+        key = netlist.kind_key(device.model, device.w_um, device.l_um)
+        try:
+            return fits_by_key[key]
+        except KeyError:
+            raise CharacteriseError(f"{cell.name}: no device fit for {key}") from None
+
+    # charge on each net
+    capacitance = {}
+    for device in cell.devices:
+        found = fit(device)
+        capacitance[device.gate] = capacitance.get(device.gate, 0.0) + found.cg_per_um * device.w_um
+        for terminal in (device.drain, device.source):
+            capacitance[terminal] = capacitance.get(terminal, 0.0) + found.cd_per_um * device.w_um
+
+    # Fingers of one device switch together, so they are folded into one branch
+    # before the slowest path is sought.
+    folds = {}
+    for device in cell.devices:
+        key = (netlist.polarity(device), device.gate, frozenset((device.drain, device.source)))
+        folds.setdefault(key, []).append(device)
+    branches = {+1: [], -1: []}
+    for (polarity, gate, _), devices in folds.items():
+        conductance = sum(1.0 / fit(device).r_differential for device in devices)
+        first = devices[0]
+        branches[polarity].append(Branch(f"{first.name}:{gate}", first.drain, first.source,
+                                         1.0 / conductance))
+
+    # outputs and the inner nets that drive gates, each pulled both ways
+    gates = {device.gate for device in cell.devices}
+    rails = set(RAILS.values())
+    channels = {terminal for device in cell.devices for terminal in (device.drain, device.source)}
+    driven = channels - rails
+    internal = tuple(sorted((driven & gates) - set(cell.ports)))
+    strongest, weakest = {}, {}
+    for net in sorted((driven & set(cell.ports)) | set(internal)):
+        for polarity, rail in RAILS.items():
+            touching = [branch for branch in branches[polarity] if net in (branch.drain, branch.source)]
+            paths = list(_channel_paths(branches[polarity], net, rail))
+            if not touching or not paths:
+                raise CharacteriseError(f"{cell.name}: net {net} has no "
+                                        f"{'n' if polarity > 0 else 'p'} path to {rail}")
+            strongest[(net, polarity)] = 1.0 / sum(1.0 / branch.resistance for branch in touching)
+            weakest[(net, polarity)] = max(sum(branch.resistance for branch in path) for path in paths)
+    return Drive(cell.name, capacitance, strongest, weakest, internal)
+
+
+# ------------------------------------------------------------------------------
+#  Grids
+# ------------------------------------------------------------------------------
+
+def six_digits(value):
+    """A value as ngspice's $& substitution prints it, six significant digits."""
+    return float(f"{value:.5e}")
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple                      # s, index_1
+    loads: tuple                      # F, index_2
+
+    def __post_init__(self):
+        for name, axis in (("slews", self.slews), ("loads", self.loads)):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise CharacteriseError(f"grid {name} must rise strictly and hold two values")
+            if any(value != six_digits(value) for value in axis):
+                raise CharacteriseError(f"grid {name} hold a value of more than six digits")
+
+    @classmethod
+    def rounded(cls, slews, loads):
+        return cls(tuple(six_digits(value) for value in slews),
+                   tuple(six_digits(value) for value in loads))
+
+    def points(self):
+        return [(slew, load) for slew in self.slews for load in self.loads]
+
+    def centres(self):
+        """Midpoint of every grid cell in both axes at once, with its cell's indices."""
+        return [((i, j), (six_digits(0.5 * (self.slews[i] + self.slews[i + 1])),
+                          six_digits(0.5 * (self.loads[j] + self.loads[j + 1]))))
+                for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)]
+
+    def split(self, cells):
+        """Grid with both midpoints of each listed cell joined to the indices."""
+        slews, loads = set(self.slews), set(self.loads)
+        centres = dict(self.centres())
+        for index in cells:
+            slew, load = centres[index]
+            slews.add(slew)
+            loads.add(load)
+        return Grid(tuple(sorted(slews)), tuple(sorted(loads)))
+
+
+def interpolate(grid, values, slew, load):
+    """Bilinear value of a table on its grid, as Liberty readers take it."""
+    table = RegularGridInterpolator((np.asarray(grid.slews), np.asarray(grid.loads)),
+                                    np.asarray(values, dtype=float), method="linear",
+                                    bounds_error=True)
+    return float(table([[slew, load]])[0])
+
+
+def allowance(simulated):
+    share, floor = ALLOWANCE
+    return max(share * abs(simulated), floor)
+
+
+def centre_ratio(table_value, simulated):
+    """Error of an interpolated value over the allowance max(5%, 2 ps)."""
+    if not (np.isfinite(table_value) and np.isfinite(simulated)):
+        raise CharacteriseError(f"cannot judge {table_value} against {simulated}")
+    return abs(table_value - simulated) / allowance(simulated)
+
+
+# ------------------------------------------------------------------------------
+#  Points and stimulus
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stimulus:
+    slew: float                       # s, 20% to 80% of the input
+    load: float                       # F
+    ramp: float                       # s, rail to rail
+    width: float                      # s, input held at the rail after its ramp
+    tmax: float                       # s, transient step limit
+
+    @property
+    def rise_start(self):
+        return START
+
+    @property
+    def fall_start(self):
+        return START + self.ramp + self.width
+
+    @property
+    def stop(self):
+        return six_digits(START + 2 * (self.ramp + self.width))
+
+
+@dataclass(frozen=True)
+class Request:
+    """A point to simulate, with what an earlier run of it taught."""
+    slew: float
+    load: float
+    growth: float = 1.0               # hold over the estimate
+    transition: float = None          # s, fastest output transition measured before
+
+
+def stimulus(state, request, waveform, cell_drive):
+    """Input edges, hold and step of one point.
+
+    The deck's loop hands values to ngspice through $&, which keeps six
+    significant digits, so each value is rounded here and both sides use
+    the same numbers.
+    """
+    ramp = six_digits(waveform.ramp_time(request.slew))
+    hold = request.growth * cell_drive.hold(state.output, request.load, ramp)
+    transition = request.transition or cell_drive.transition_floor(state.output, request.load, ramp)
+    tmax = six_digits(spice.max_step(ramp, transition) * (1 - 1e-5))
+    return Stimulus(request.slew, six_digits(request.load), ramp, six_digits(hold - ramp), tmax)
+
+
+def step_too_coarse(item, edges):
+    """The fastest output transition measured, if the step exceeded a twentieth of it."""
+    fastest = min(edge.transition for edge in edges)
+    if item.tmax > spice.max_step(item.ramp, fastest) * (1 + 1e-5):
+        return fastest
+    return None
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Batch:
+    """Arc points of one cell that share a deck, state by state."""
+    cell: object                      # netlist.Cell
+    logic: object                     # cells.CellLogic
+    runs: list = field(default_factory=list)    # (state, [(Request, Stimulus), ...])
+
+    @property
+    def count(self):
+        return sum(len(pairs) for _, pairs in self.runs)
+
+
+def _vector_lines(name, values):
+    lines = [f"let {name} = vector({len(values)})"]
+    lines += [f"let {name}[{index}] = {value:.5e}" for index, value in enumerate(values)]
+    return lines
+
+
+def arcs_job(batch, corner_name, header):
+    vdd = spice.corner(corner_name).vdd
+    cell, logic = batch.cell, batch.logic
+    stimuli = [item for _, pairs in batch.runs for _, item in pairs]
+
+    inputs = []
+    for pin in logic.inputs:
+        inputs += [f"Vin_{pin:<6s} drive_{pin} 0 pulse(0 0 {START:.4e} 1e-12 1e-12 1e-9 4e-9)",
+                   f"Vq_{pin:<7s} drive_{pin} {pin} 0"]
+    outputs = []
+    for pin in logic.outputs:
+        outputs += [f"Vo_{pin:<7s} {pin} load_{pin} 0", f"Cl_{pin:<7s} load_{pin} 0 0"]
+
+    vectors = []
+    for name, values in (("ramps", [item.ramp for item in stimuli]),
+                         ("loads", [item.load for item in stimuli]),
+                         ("widths", [item.width for item in stimuli]),
+                         ("stops", [item.stop for item in stimuli]),
+                         ("steps", [item.tmax for item in stimuli])):
+        vectors += _vector_lines(name, values)
+
+    blocks = []
+    begin = 0
+    for state, pairs in batch.runs:
+        end = begin + len(pairs)
+        side = dict(state.side)
+        block = [f"* {state.label}"]
+        for pin in logic.inputs:
+            if pin != state.pin:
+                level = vdd * side[pin]
+                block.append(f"alter @vin_{pin.lower()}[pulse] = [ {level:g} {level:g} "
+                             f"{START:.4e} 1e-12 1e-12 1e-9 4e-9 ]")
+        for pin in logic.outputs:
+            if pin != state.output:
+                block.append(f"alter @cl_{pin.lower()}[capacitance] = 0")
+        block += [
+            f"let index = {begin}",
+            f"while index < {end}",
+            "  let ramp = ramps[index]",
+            "  let load = loads[index]",
+            "  let width = widths[index]",
+            "  let stop = stops[index]",
+            "  let step = steps[index]",
+            "  let period = 2 * stop",
+            f"  alter @vin_{state.pin.lower()}[pulse] = [ 0 {vdd:g} {START:.4e} $&ramp $&ramp "
+            "$&width $&period ]",
+            f"  alter @cl_{state.output.lower()}[capacitance] = $&load",
+            "  tran $&step $&stop 0 $&step",
+            f"  write arcs.raw time v({state.pin.lower()}) i(vq_{state.pin.lower()}) "
+            f"v({state.output.lower()}) i(vo_{state.output.lower()})",
+            "  setplot const",
+            "  destroy all",
+            "  let index = index + 1",
+            "end",
+        ]
+        blocks.append("\n".join(block))
+        begin = end
+
+    ports = " ".join(cell.ports)
+    deck = spice.render(
+        "cell_arcs.sp", cell=cell.name, corner=corner_name, model_header=header.rstrip(),
+        netlist=netlist.subckt_text(cell).rstrip(), vdd=f"{vdd:g}",
+        inputs="\n".join(inputs), outputs="\n".join(outputs), ports=ports,
+        vectors="\n".join(vectors), states="\n\n".join(blocks))
+    labels = ",".join(state.label for state, _ in batch.runs)
+    return spice.Job(name=f"arcs {cell.name} {labels} {corner_name}", deck=deck,
+                     outputs={"arcs.raw": batch.count}, points=2 * batch.count)
+
+
+# ------------------------------------------------------------------------------
+#  Measurement
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Crossing levels as shares of VDD, and the slew derate."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    lower_fall: float
+    upper_rise: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, header):
+        kit = header.thresholds
+        return cls(kit.input_rise / 100, kit.input_fall / 100, kit.output_rise / 100,
+                   kit.output_fall / 100, kit.slew_lower_rise / 100, kit.slew_lower_fall / 100,
+                   kit.slew_upper_rise / 100, kit.slew_upper_fall / 100, header.slew_derate)
+
+
+@dataclass(frozen=True)
+class EdgeResult:
+    input_edge: str                   # "rise" or "fall"
+    output_edge: str
+    delay: float                      # s, input threshold to output threshold
+    transition: float                 # s, lower to upper threshold over the derate
+    charge: float                     # C, into the input pin over the whole edge
+    charge_first: float               # C, up to the input's 50% crossing
+    charge_second: float              # C, from there to the end of the ramp
+    input_cross: float                # s, input threshold crossing
+
+
+def crossing(time, values, level, rising, after, before):
+    """First time in [after, before] at which values pass level in the given sense."""
+    inside = np.nonzero((time >= after) & (time <= before))[0]
+    if len(inside) < 2:
+        return None
+    segment = values[inside[0]:inside[-1] + 1]
+    times = time[inside[0]:inside[-1] + 1]
+    if rising:
+        hits = np.nonzero((segment[:-1] < level) & (segment[1:] >= level))[0]
+    else:
+        hits = np.nonzero((segment[:-1] > level) & (segment[1:] <= level))[0]
+    if len(hits) == 0:
+        return None
+    k = hits[0]
+    fraction = (level - segment[k]) / (segment[k + 1] - segment[k])
+    return float(times[k] + fraction * (times[k + 1] - times[k]))
+
+
+def integral(time, values, after, before):
+    """Trapezoidal integral of values over [after, before], ends interpolated."""
+    inside = (time > after) & (time < before)
+    times = np.concatenate([[after], time[inside], [before]])
+    samples = np.concatenate([[np.interp(after, time, values)], values[inside],
+                              [np.interp(before, time, values)]])
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)))
+
+
+def measure(plot, state, item, vdd, thresholds, where):
+    """Both edges of one transient: input rising at rise_start, falling at fall_start."""
+    pin, output = state.pin.lower(), state.output.lower()
+    try:
+        time = plot["time"]
+        v_in, i_in = plot[f"v({pin})"], plot[f"i(vq_{pin})"]
+        v_out = plot[f"v({output})"]
+    except KeyError as error:
+        raise CharacteriseError(f"{where}: waveform {error} is missing") from None
+    if time[-1] < item.stop - 1e-3 * item.tmax:
+        raise CharacteriseError(f"{where}: transient ends at {time[-1]:.4e} s, "
+                                f"{item.stop:.4e} s expected")
+
+    results = []
+    inverting = state.sense == "negative_unate"
+    for input_edge, start, end in (("rise", item.rise_start, item.fall_start),
+                                   ("fall", item.fall_start, item.stop)):
+        input_rises = input_edge == "rise"
+        output_rises = input_rises != inverting
+        output_edge = "rise" if output_rises else "fall"
+        label = f"{where}, input {input_edge}"
+
+        # the output leaves one rail and settles at the other
+        begin_level = float(np.interp(start, time, v_out))
+        final_level = float(np.interp(end, time, v_out))
+        target = vdd if output_rises else 0.0
+        origin = 0.0 if output_rises else vdd
+        if abs(begin_level - origin) > SETTLED_SHARE * vdd:
+            raise NotSettled(f"{label}: output starts at {begin_level:.4f} V, not at {origin:g} V")
+        if abs(final_level - target) > SETTLED_SHARE * vdd:
+            raise NotSettled(f"{label}: output ends at {final_level:.4f} V, not within "
+                             f"{SETTLED_SHARE:.0%} of {target:g} V")
+
+        # crossings
+        in_share = thresholds.input_rise if input_rises else thresholds.input_fall
+        out_share = thresholds.output_rise if output_rises else thresholds.output_fall
+        lower = thresholds.lower_rise if output_rises else thresholds.lower_fall
+        upper = thresholds.upper_rise if output_rises else thresholds.upper_fall
+        t_in = crossing(time, v_in, in_share * vdd, input_rises, start, end)
+        t_out = crossing(time, v_out, out_share * vdd, output_rises, start, end)
+        first, second = (lower, upper) if output_rises else (upper, lower)
+        t_first = crossing(time, v_out, first * vdd, output_rises, start, end)
+        t_second = crossing(time, v_out, second * vdd, output_rises, start, end)
+        if None in (t_in, t_out, t_first, t_second):
+            raise CharacteriseError(f"{label}: a threshold is never crossed")
+
+        # input charge, whole edge and the two halves of the swing
+        ramp_end = start + item.ramp
+        charge = integral(time, i_in, start, end)
+        charge_first = integral(time, i_in, start, t_in)
+        charge_second = integral(time, i_in, t_in, ramp_end)
+        results.append(EdgeResult(input_edge, output_edge, t_out - t_in,
+                                  (t_second - t_first) / thresholds.derate,
+                                  charge, charge_first, charge_second, t_in))
+    return results
+
+
+# ------------------------------------------------------------------------------
+#  Passes
+# ------------------------------------------------------------------------------
+
+def split_batches(cell, logic, states_points, total):
+    """One batch per cell, split by arc state where it passes a quarter of the stage."""
+    quarter = total / QUARTER
+    batches = [Batch(cell, logic)]
+    for state, pairs in states_points:
+        if not pairs:
+            continue
+        current = batches[-1]
+        if current.runs and current.count + len(pairs) > quarter:
+            current = Batch(cell, logic)
+            batches.append(current)
+        current.runs.append((state, pairs))
+    return [batch for batch in batches if batch.runs]
+
+
+@dataclass
+class CellPlan:
+    cell: object                      # netlist.Cell
+    logic: object                     # cells.CellLogic
+    drive: Drive
+    grid: Grid
+    results: dict = field(default_factory=dict)   # (label, input edge, slew, load) -> EdgeResult
+    passes: int = 0
+    misses: list = field(default_factory=list)    # centres past half the allowance, last pass
+    worst: tuple = None                           # worst centre of the last pass
+    done: bool = False
+
+
+def _wanted(plan):
+    """Grid points and centres of the plan's grid that have no result yet."""
+    first = plan.logic.states[0].label
+    fresh = []
+    for point in plan.grid.points() + [point for _, point in plan.grid.centres()]:
+        if (first, "rise") + point not in plan.results and point not in fresh:
+            fresh.append(point)
+    return fresh
+
+
+def run_pass(plans, corner_name, header, waveform, thresholds, build):
+    """Simulate every missing point of every plan.
+
+    A point whose output did not settle runs again with a longer hold, and
+    one whose step was coarser than a twentieth of its measured transition
+    runs again with a finer step, at most RETRIES times.
+    """
+    vdd = spice.corner(corner_name).vdd
+    todo = []
+    for plan in plans:
+        points = _wanted(plan)
+        for state in plan.logic.states:
+            todo.append((plan, state, [Request(slew, load) for slew, load in points]))
+
+    for attempt in range(RETRIES + 1):
+        total = sum(len(requests) for _, _, requests in todo)
+        if total == 0:
+            return
+        jobs, layout = [], []
+        for plan in plans:
+            mine = [(state, [(request, stimulus(state, request, waveform, plan.drive))
+                             for request in requests])
+                    for owner, state, requests in todo if owner is plan]
+            for batch in split_batches(plan.cell, plan.logic, mine, total):
+                jobs.append(arcs_job(batch, corner_name, header))
+                layout.append((plan, batch))
+        results = spice.run_jobs(jobs, header, build)
+
+        retry = []
+        for (plan, batch), result in zip(layout, results):
+            plots = spice.read_raw(result.path("arcs.raw"))
+            if len(plots) != batch.count:
+                raise CharacteriseError(f"{result.path('arcs.raw')}: {len(plots)} transients, "
+                                        f"{batch.count} expected")
+            position = 0
+            for state, pairs in batch.runs:
+                again = []
+                for request, item in pairs:
+                    where = (f"{plan.cell.name} {state.label} slew {item.slew * 1e12:.4g} ps "
+                             f"load {item.load * 1e15:.4g} fF")
+                    plot = plots[position]
+                    position += 1
+                    try:
+                        edges = measure(plot, state, item, vdd, thresholds, where)
+                    except NotSettled:
+                        if attempt == RETRIES:
+                            raise
+                        again.append(Request(request.slew, request.load,
+                                             request.growth * HOLD_GROWTH, request.transition))
+                        continue
+                    fastest = step_too_coarse(item, edges)
+                    if fastest is not None:
+                        if attempt == RETRIES:
+                            raise CharacteriseError(f"{where}: step {item.tmax:.4e} s is coarser "
+                                                    f"than a twentieth of {fastest:.4e} s")
+                        again.append(Request(request.slew, request.load, request.growth,
+                                             RETRY_SHARE * fastest))
+                        continue
+                    for edge in edges:
+                        plan.results[(state.label, edge.input_edge, item.slew, item.load)] = edge
+                if again:
+                    retry.append((plan, state, again))
+        todo = retry
+
+
+def tables(plan, state, input_edge, what):
+    """One quantity of one arc state and input edge on the plan's grid."""
+    values = np.empty((len(plan.grid.slews), len(plan.grid.loads)))
+    for i, slew in enumerate(plan.grid.slews):
+        for j, load in enumerate(plan.grid.loads):
+            try:
+                values[i, j] = getattr(plan.results[(state.label, input_edge, slew, load)], what)
+            except KeyError:
+                raise CharacteriseError(f"{plan.cell.name} {state.label}: no result at slew "
+                                        f"{slew:.4e} s, load {load:.4e} F") from None
+    return values
+
+
+def centre_misses(plan):
+    """Every centre comparison, worst first: (ratio, label, edge, what, (i, j), table, simulated)."""
+    found = []
+    for state in plan.logic.states:
+        for input_edge in ("rise", "fall"):
+            for what in ("delay", "transition"):
+                values = tables(plan, state, input_edge, what)
+                for cell_index, (slew, load) in plan.grid.centres():
+                    simulated = getattr(plan.results[(state.label, input_edge, slew, load)], what)
+                    table_value = interpolate(plan.grid, values, slew, load)
+                    found.append((centre_ratio(table_value, simulated), state.label, input_edge,
+                                  what, cell_index, table_value, simulated))
+    found.sort(key=lambda entry: -entry[0])
+    return found
+
+
+def refine(plans, simulate, passes=PASSES):
+    """Passes until every centre is within half the allowance, at most passes of them.
+
+    simulate(plans) fills each plan's results at the points that it lacks.
+    """
+    active = list(plans)
+    while active:
+        simulate(active)
+        following = []
+        for plan in active:
+            plan.passes += 1
+            compared = centre_misses(plan)
+            plan.misses = [entry for entry in compared if entry[0] > REFINE_SHARE]
+            plan.worst = compared[0] if compared else None
+            if not plan.misses:
+                plan.done = True
+            elif plan.passes < passes:
+                plan.grid = plan.grid.split({entry[4] for entry in plan.misses})
+                following.append(plan)
+        active = following
+    return plans

@@ -1,0 +1,407 @@
+# ==============================================================================
+#  liberty.py  Liberty writer for the characterised cells
+# ==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, spice
+
+DELAY_TEMPLATE    = "delay_template"
+WAVEFORM_TEMPLATE = "driver_waveform_template"
+DIGITS            = 7                 # significant digits of every written number
+PG_PINS = (                           # name, pg_type, rail
+    ("VPWR", "primary_power",  "vdd"),
+    ("VGND", "primary_ground", "gnd"),
+    ("VPB",  "nwell",          "vdd"),
+    ("VNB",  "pwell",          "gnd"),
+)
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Views of a characterised cell
+# ------------------------------------------------------------------------------
+
+@dataclass
+class InputPin:
+    name: str
+    rise_capacitance: float           # F
+    fall_capacitance: float           # F
+
+    @property
+    def capacitance(self):
+        return 0.5 * (self.rise_capacitance + self.fall_capacitance)
+
+
+@dataclass
+class Timing:
+    state: object                     # cells.ArcState
+    slews: tuple                      # s
+    loads: tuple                      # F
+    tables: dict                      # cell_rise, cell_fall, rise_transition, fall_transition -> s
+
+
+@dataclass
+class CellView:
+    name: str
+    area: float                       # um2
+    inputs: list                      # InputPin, port order
+    outputs: list                     # output pin names, port order
+    functions: dict                   # output -> Liberty function
+    max_capacitance: dict             # output -> F
+    timings: list = field(default_factory=list)
+
+
+def _output_edge_tables(plan, state):
+    """Liberty's four tables of one arc state, by output edge."""
+    inverting = state.sense == "negative_unate"
+    by_output = {}
+    for input_edge in ("rise", "fall"):
+        output_edge = input_edge if not inverting else ("fall" if input_edge == "rise" else "rise")
+        by_output[f"cell_{output_edge}"] = characterise.tables(plan, state, input_edge, "delay")
+        by_output[f"{output_edge}_transition"] = characterise.tables(plan, state, input_edge,
+                                                                     "transition")
+    return by_output
+
+
+def pin_charges(plan, pin):
+    """Input charge of each edge in the pin's first arc state, slowest slew, middle load."""
+    state = plan.logic.first_state(pin)
+    slew = plan.grid.slews[-1]
+    load = plan.grid.loads[len(plan.grid.loads) // 2]
+    rise = plan.results[(state.label, "rise", slew, load)].charge
+    fall = plan.results[(state.label, "fall", slew, load)].charge
+    return rise, fall
+
+
+def cell_view(plan, area, vdd, dropped=()):
+    """The written view of a refined plan, less the arc states named in dropped."""
+    logic = plan.logic
+    inputs = []
+    for pin in logic.inputs:
+        rise, fall = pin_charges(plan, pin)
+        if rise <= 0 or fall >= 0:
+            raise LibertyError(f"{logic.name} pin {pin}: input charge {rise:.4e} C rising and "
+                               f"{fall:.4e} C falling, expected positive and negative")
+        inputs.append(InputPin(pin, rise / vdd, -fall / vdd))
+    view = CellView(logic.name, area, inputs, list(logic.outputs), dict(logic.functions),
+                    {output: plan.grid.loads[-1] for output in logic.outputs})
+    for state in logic.states:
+        if state.label in dropped:
+            continue
+        view.timings.append(Timing(state, plan.grid.slews, plan.grid.loads,
+                                   _output_edge_tables(plan, state)))
+    return view
+
+
+# ------------------------------------------------------------------------------
+#  Exclusion list
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Exclusions:
+    cells: dict                       # cell -> measured error
+    arcs: dict                        # (cell, arc state label) -> measured error
+
+
+def read_exclusions(path):
+    """signoff/excluded.toml: [[cell]] and [[arc]] entries, each with its measured error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: exclusion list is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: unreadable exclusion list ({error})") from None
+    unknown = set(data) - {"cell", "arc"}
+    if unknown:
+        raise LibertyError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
+    cells, arcs = {}, {}
+    for kind, wanted in (("cell", ("name", "error")), ("arc", ("cell", "state", "error"))):
+        for entry in data.get(kind, []):
+            if set(entry) != set(wanted) or not all(isinstance(entry[key], str) and entry[key].strip()
+                                                    for key in wanted):
+                raise LibertyError(f"{path}: a [[{kind}]] entry needs exactly "
+                                   f"{', '.join(wanted)}, each a text")
+            if len(entry["error"].split()) < 3:
+                raise LibertyError(f"{path}: the error of {entry.get('name') or entry['state']} "
+                                   "must state what was measured")
+            if kind == "cell":
+                cells[entry["name"]] = entry["error"]
+            else:
+                arcs[(entry["cell"], entry["state"])] = entry["error"]
+    return Exclusions(cells, arcs)
+
+
+# ------------------------------------------------------------------------------
+#  Numbers and units
+# ------------------------------------------------------------------------------
+
+PREFIXES = {1e-15: "f", 1e-12: "p", 1e-9: "n", 1e-6: "u", 1e-3: "m", 1.0: "", 1e3: "k"}
+
+
+def number(value):
+    if not np.isfinite(value):
+        raise LibertyError(f"cannot write {value}")
+    text = f"{value:.{DIGITS}g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def prefix(scale, base):
+    for size, letter in PREFIXES.items():
+        if math.isclose(scale, size, rel_tol=1e-9):
+            return letter
+    raise LibertyError(f"no Liberty prefix for a unit of {scale:g} {base}")
+
+
+def unit_text(scale, base):
+    return f"1{prefix(scale, base)}{base}"
+
+
+def _row(values, scale):
+    return ", ".join(number(value / scale) for value in values)
+
+
+# ------------------------------------------------------------------------------
+#  Writer
+# ------------------------------------------------------------------------------
+
+class _Text:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text=""):
+        self.lines.append("    " * self.depth + text if text else "")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def attribute(self, name, value, quoted=False):
+        self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
+
+
+def _check_corner(header, corner):
+    for name, kit, own in (("nom_voltage", header.nom_voltage, corner.vdd),
+                           ("nom_temperature", header.nom_temperature, corner.temp)):
+        if not math.isclose(kit, own, rel_tol=1e-9, abs_tol=1e-9):
+            raise LibertyError(f"kit header {name} is {kit:g}, corner {corner.name} has {own:g}")
+
+
+def _table(text, group, values, slews, loads, units):
+    text.open(f'{group} ("{DELAY_TEMPLATE}")')
+    text.line(f'index_1 ("{_row(slews, units.time)}");')
+    text.line(f'index_2 ("{_row(loads, units.capacitance)}");')
+    rows = [f'"{_row(row, units.time)}"' for row in values]
+    text.line("values (" + ", \\".join(rows[:1]) + (", \\" if len(rows) > 1 else ");"))
+    for position, row in enumerate(rows[1:], start=1):
+        text.line("        " + row + (", \\" if position < len(rows) - 1 else ");"))
+    text.close()
+
+
+def _header(text, header, corner, name):
+    units = header.units
+    text.attribute("delay_model", "table_lookup")
+    text.attribute("time_unit", unit_text(units.time, "s"), quoted=True)
+    text.attribute("voltage_unit", unit_text(units.voltage, "V"), quoted=True)
+    text.attribute("current_unit", unit_text(units.current, "A"), quoted=True)
+    text.attribute("leakage_power_unit", unit_text(units.leakage_power, "W"), quoted=True)
+    text.attribute("pulling_resistance_unit", unit_text(units.resistance, "ohm"), quoted=True)
+    text.line(f"capacitive_load_unit (1, {prefix(units.capacitance, 'F')}f);")
+    text.line()
+
+    # corner
+    text.attribute("nom_process", number(header.nom_process))
+    text.attribute("nom_temperature", number(corner.temp))
+    text.attribute("nom_voltage", number(corner.vdd / units.voltage))
+    text.open(f'operating_conditions ("{header.operating_conditions}")')
+    text.attribute("process", number(header.nom_process))
+    text.attribute("temperature", number(corner.temp))
+    text.attribute("voltage", number(corner.vdd / units.voltage))
+    text.close()
+    text.attribute("default_operating_conditions", header.operating_conditions, quoted=True)
+    for pin, _, rail in PG_PINS:
+        level = corner.vdd / units.voltage if rail == "vdd" else 0.0
+        text.line(f"voltage_map ({pin}, {number(level)});")
+    text.line()
+
+    # thresholds
+    limits = header.thresholds
+    for attribute, value in (("input_threshold_pct_rise",      limits.input_rise),
+                             ("input_threshold_pct_fall",      limits.input_fall),
+                             ("output_threshold_pct_rise",     limits.output_rise),
+                             ("output_threshold_pct_fall",     limits.output_fall),
+                             ("slew_lower_threshold_pct_rise", limits.slew_lower_rise),
+                             ("slew_lower_threshold_pct_fall", limits.slew_lower_fall),
+                             ("slew_upper_threshold_pct_rise", limits.slew_upper_rise),
+                             ("slew_upper_threshold_pct_fall", limits.slew_upper_fall)):
+        text.attribute(attribute, number(value))
+    text.attribute("slew_derate_from_library", number(header.slew_derate))
+    text.line()
+
+    # templates and the driver waveform
+    text.open(f'lu_table_template ("{DELAY_TEMPLATE}")')
+    text.attribute("variable_1", "input_net_transition")
+    text.attribute("variable_2", "total_output_net_capacitance")
+    text.line('index_1 ("1, 2");')
+    text.line('index_2 ("1, 2");')
+    text.close()
+    text.open(f'lu_table_template ("{WAVEFORM_TEMPLATE}")')
+    text.attribute("variable_1", "input_net_transition")
+    text.attribute("variable_2", "normalized_voltage")
+    text.line('index_1 ("1, 2");')
+    text.line('index_2 ("1, 2");')
+    text.close()
+    waveform = header.driver_waveform
+    text.open(f'normalized_driver_waveform ("{WAVEFORM_TEMPLATE}")')
+    text.attribute("driver_waveform_name", waveform.name, quoted=True)
+    text.line(f'index_1 ("{_row(waveform.slews, units.time)}");')
+    text.line(f'index_2 ("{_row(waveform.voltages, 1.0)}");')
+    rows = [f'"{_row(row, units.time)}"' for row in waveform.times]
+    text.line("values (" + ", \\".join(rows[:1]) + ", \\")
+    for position, row in enumerate(rows[1:], start=1):
+        text.line("        " + row + (", \\" if position < len(rows) - 1 else ");"))
+    text.close()
+
+
+def _cell(text, view, header):
+    units = header.units
+    waveform = header.driver_waveform.name
+    text.open(f'cell ("{view.name}")')
+    text.attribute("area", number(view.area))
+    text.attribute("driver_waveform_rise", waveform, quoted=True)
+    text.attribute("driver_waveform_fall", waveform, quoted=True)
+    for pin, kind, _ in PG_PINS:
+        text.open(f'pg_pin ("{pin}")')
+        text.attribute("pg_type", kind)
+        text.attribute("voltage_name", pin, quoted=True)
+        text.close()
+
+    for pin in view.inputs:
+        text.open(f'pin ("{pin.name}")')
+        text.attribute("direction", "input")
+        text.attribute("related_power_pin", "VPWR", quoted=True)
+        text.attribute("related_ground_pin", "VGND", quoted=True)
+        text.attribute("capacitance", number(pin.capacitance / units.capacitance))
+        text.attribute("rise_capacitance", number(pin.rise_capacitance / units.capacitance))
+        text.attribute("fall_capacitance", number(pin.fall_capacitance / units.capacitance))
+        text.close()
+
+    for output in view.outputs:
+        text.open(f'pin ("{output}")')
+        text.attribute("direction", "output")
+        text.attribute("function", view.functions[output], quoted=True)
+        text.attribute("related_power_pin", "VPWR", quoted=True)
+        text.attribute("related_ground_pin", "VGND", quoted=True)
+        text.attribute("max_capacitance", number(view.max_capacitance[output] / units.capacitance))
+        for timing in view.timings:
+            state = timing.state
+            if state.output != output:
+                continue
+            text.open("timing ()")
+            text.attribute("related_pin", state.pin, quoted=True)
+            text.attribute("timing_sense", state.sense)
+            text.attribute("timing_type", "combinational")
+            if state.side:
+                text.attribute("when", state.when, quoted=True)
+                text.attribute("sdf_cond", state.sdf_cond, quoted=True)
+            for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                _table(text, group, timing.tables[group], timing.slews, timing.loads, units)
+            text.close()
+        text.close()
+    text.close()
+
+
+def write(path, name, views, header, corner_name, source):
+    """One Liberty file of the given cell views; source names the run in its first line."""
+    corner = spice.corner(corner_name)
+    _check_corner(header, corner)
+    text = _Text()
+    text.line(f"/* {Path(path).name}: written by ebbcurrent/liberty.py ({source}) from the */")
+    text.line("/* project's own ngspice runs; the kit's Liberty gave header values and grids only */")
+    text.open(f'library ("{name}")')
+    _header(text, header, corner, name)
+    for view in views:
+        text.line()
+        _cell(text, view, header)
+    text.close()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_suffix(".tmp")
+    staging.write_text("\n".join(text.lines) + "\n")
+    staging.replace(path)
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Reading back
+# ------------------------------------------------------------------------------
+
+def _parsed(path):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        return parse_liberty(path.read_text())
+    except OSError as error:
+        raise LibertyError(f"{path}: Liberty is missing ({error})") from None
+    except Exception as error:                    # the parser raises its own kinds
+        raise LibertyError(f"{path}: unreadable Liberty ({error})") from None
+
+
+def _name(group):
+    return str(group.args[0]).strip('"')
+
+
+def read_arc_senses(path):
+    """((cell, related pin, output), timing_sense) of every timing group of a Liberty."""
+    found = []
+    for cell in _parsed(path).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related, sense = timing["related_pin"], timing["timing_sense"]
+                if related is None or sense is None:
+                    raise LibertyError(f"{path}: cell {_name(cell)} pin {_name(pin)} has a timing "
+                                       "group with no related_pin or timing_sense")
+                found.append(((_name(cell), str(related).strip('"'), _name(pin)),
+                              str(sense).strip('"')))
+    if not found:
+        raise LibertyError(f"{path}: no timing group")
+    return found
+
+
+def read_pin_capacitance(path):
+    """Input pin capacitance of every cell of a written Liberty, in F, by (cell, pin)."""
+    path = Path(path)
+    library = _parsed(path)
+    unit = library["capacitive_load_unit"]
+    try:
+        scale = float(unit[0]) * {"ff": 1e-15, "pf": 1e-12}[str(unit[1]).strip('"').lower()]
+    except (TypeError, KeyError, IndexError, ValueError):
+        raise LibertyError(f"{path}: capacitive_load_unit {unit} is not read") from None
+
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != "input":
+                continue
+            value = pin["capacitance"]
+            if value is None:
+                raise LibertyError(f"{path}: cell {_name(cell)} pin {_name(pin)} has no capacitance")
+            found[(_name(cell), _name(pin))] = float(value) * scale
+    if not found:
+        raise LibertyError(f"{path}: no input pin")
+    return found

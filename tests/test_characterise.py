@@ -1,0 +1,372 @@
+# ==============================================================================
+#  test_characterise.py  cell decks, measurement, scheduling and refinement
+# ==============================================================================
+
+import os
+from dataclasses import dataclass
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ebbcurrent import cells, characterise, devices, fits, kitlib, netlist, spice, verify
+from ebbcurrent.characterise import (CharacteriseError, Grid, NotSettled, Request, Stimulus,
+                                     Thresholds)
+
+VDD = 1.8
+KIT_THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+
+
+@dataclass(frozen=True)
+class State:
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+
+    @property
+    def label(self):
+        return f"{self.pin}_to_{self.output}" + "".join(f"_{n}{v}" for n, v in self.side)
+
+
+INVERTING = State("inv", "A", "Y", (), "negative_unate")
+
+
+# ------------------------------------------------------------------------------
+#  Interpolation
+# ------------------------------------------------------------------------------
+
+# corners all differ, and the middle row and column are not their means
+CORNER_GRID = Grid((1e-11, 3e-11, 7e-11), (1e-15, 4e-15, 9e-15))
+CORNER_VALUES = np.array([[1.0, 2.0, 7.0],
+                          [3.0, 11.0, 5.0],
+                          [13.0, 6.0, 17.0]])
+
+
+def _bilinear(x0, x1, y0, y1, f00, f01, f10, f11, x, y):
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return f00 * (1 - u) * (1 - v) + f01 * (1 - u) * v + f10 * u * (1 - v) + f11 * u * v
+
+
+@pytest.mark.parametrize("slew, load, i, j", [
+    (2e-11, 2e-15, 0, 0),              # off the grid in both axes, first cell
+    (6e-11, 2.5e-15, 1, 0),            # last slew interval
+    (1.5e-11, 8e-15, 0, 1),            # last load interval
+    (6.5e-11, 8.5e-15, 1, 1),          # last interval of both
+])
+def test_interpolation_off_grid(slew, load, i, j):
+    s, l, f = CORNER_GRID.slews, CORNER_GRID.loads, CORNER_VALUES
+    expected = _bilinear(s[i], s[i + 1], l[j], l[j + 1], f[i, j], f[i, j + 1], f[i + 1, j],
+                         f[i + 1, j + 1], slew, load)
+    assert characterise.interpolate(CORNER_GRID, CORNER_VALUES, slew, load) == \
+        pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_on_grid_and_outside():
+    assert characterise.interpolate(CORNER_GRID, CORNER_VALUES, 3e-11, 9e-15) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        characterise.interpolate(CORNER_GRID, CORNER_VALUES, 8e-11, 2e-15)
+
+
+# ------------------------------------------------------------------------------
+#  Grids
+# ------------------------------------------------------------------------------
+
+def test_grid_centres_and_split():
+    grid = Grid((1e-11, 3e-11, 7e-11), (1e-15, 5e-15, 9e-15))
+    centres = dict(grid.centres())
+    assert centres[(1, 0)] == (5e-11, 3e-15)
+    split = grid.split({(1, 0)})
+    assert split.slews == (1e-11, 3e-11, 5e-11, 7e-11)
+    assert split.loads == (1e-15, 3e-15, 5e-15, 9e-15)
+
+
+@pytest.mark.parametrize("slews, loads", [
+    ((1e-11,), (1e-15, 2e-15)),
+    ((2e-11, 1e-11), (1e-15, 2e-15)),
+    ((1e-11, 2e-11), (1.2345678e-15, 2e-15)),
+])
+def test_grid_rejects(slews, loads):
+    with pytest.raises(CharacteriseError):
+        Grid(slews, loads)
+
+
+def test_centre_ratio_floor_and_share():
+    assert characterise.centre_ratio(11e-12, 10e-12) == pytest.approx(0.5)     # 2 ps floor
+    assert characterise.centre_ratio(105e-12, 100e-12) == pytest.approx(1.0)   # 5%
+    assert characterise.centre_ratio(-31e-12, -30e-12) == pytest.approx(0.5)
+    with pytest.raises(CharacteriseError):
+        characterise.centre_ratio(float("nan"), 1e-12)
+
+
+# ------------------------------------------------------------------------------
+#  Refinement on made-up tables
+# ------------------------------------------------------------------------------
+
+def _plane(slew, load):
+    """A bilinear delay, which every centre meets exactly."""
+    return 20e-12 + 0.4 * slew + 3e3 * load + 2e13 * slew * load
+
+
+class MadeUp:
+    """Simulates a plan from a function of slew and load, for both edges and both quantities."""
+
+    def __init__(self, function):
+        self.function = function
+        self.calls = 0
+
+    def __call__(self, plans):
+        self.calls += 1
+        for plan in plans:
+            for slew, load in characterise._wanted(plan):
+                value = self.function(slew, load)
+                for state in plan.logic.states:
+                    for edge in ("rise", "fall"):
+                        plan.results[(state.label, edge, slew, load)] = SimpleNamespace(
+                            delay=value, transition=value)
+
+
+def _plan():
+    logic = SimpleNamespace(name="inv", states=(INVERTING,))
+    grid = Grid((1e-11, 5e-11, 1.5e-10, 4.5e-10), (1e-15, 5e-15, 2e-14, 8e-14))
+    return characterise.CellPlan(None, logic, None, grid)
+
+
+def _bumped(bumps):
+    """The plane, raised at chosen centres by a share of their allowance."""
+    centres = dict(_plan().grid.centres())
+    raised = {centres[index]: share for index, share in bumps.items()}
+
+    def function(slew, load):
+        base = _plane(slew, load)
+        share = raised.get((slew, load), 0.0)
+
+        # the allowance is taken on the simulated value, which holds the bump
+        percent, floor = characterise.ALLOWANCE
+        bump = share * floor
+        if percent * (base + bump) > floor:
+            bump = share * percent * base / (1 - share * percent)
+        return base + bump
+    return function
+
+
+def test_plane_needs_one_pass():
+    plan = _plan()
+    simulate = MadeUp(_plane)
+    characterise.refine([plan], simulate)
+    assert plan.done and plan.passes == 1 and simulate.calls == 1
+    assert plan.worst[0] < 1e-6
+
+
+def test_just_past_half_the_allowance_splits():
+    plan = _plan()
+    characterise.refine([plan], MadeUp(_bumped({(1, 2): 0.51})))
+    assert plan.passes == 2 and plan.done
+    assert len(plan.grid.slews) == 5 and len(plan.grid.loads) == 5
+    assert 1.0e-10 in plan.grid.slews and 5e-14 in plan.grid.loads
+
+
+def test_just_under_half_the_allowance_does_not_split():
+    plan = _plan()
+    characterise.refine([plan], MadeUp(_bumped({(1, 2): 0.49})))
+    assert plan.passes == 1 and plan.done
+    assert len(plan.grid.slews) == 4 and len(plan.grid.loads) == 4
+    assert plan.worst[0] == pytest.approx(0.49, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.8, 0.6), (0.6, 0.8)])
+def test_worst_of_two_misses_in_both_orders(first, second):
+    plan = _plan()
+    characterise.refine([plan], MadeUp(_bumped({(0, 0): first, (2, 1): second})), passes=1)
+    worst = max(first, second)
+    where = (0, 0) if first > second else (2, 1)
+    assert plan.worst[0] == pytest.approx(worst, rel=1e-6)
+    assert plan.worst[4] == where
+    assert [entry[4] for entry in plan.misses[:2]].count(where) >= 1
+
+
+def test_third_pass_is_the_last():
+    # a step along one load, which no finite split removes
+    def kinked(slew, load):
+        return _plane(slew, load) + (100e-12 if load > 1.3e-14 else 0.0)
+
+    plan = _plan()
+    simulate = MadeUp(kinked)
+    characterise.refine([plan], simulate)
+    assert simulate.calls == 3 and plan.passes == 3
+    assert not plan.done and plan.misses
+
+
+# ------------------------------------------------------------------------------
+#  Scheduling
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts, order", [([10, 30, 20], [1, 2, 0]), ([30, 10, 20], [0, 2, 1]),
+                                           ([5, 5, 9], [2, 0, 1])])
+def test_dispatch_longest_first(counts, order):
+    jobs = [spice.Job(name=f"job{index}", deck="", outputs={}, points=count)
+            for index, count in enumerate(counts)]
+    assert spice.dispatch_order(jobs) == order
+
+
+def test_split_by_quarter():
+    states = [State("c", pin, "Y", (), "negative_unate") for pin in "ABC"]
+    pairs = [[object()] * 85 for _ in states]
+    total = 85 * 3 + 85          # a stage with another cell of one state
+    batches = characterise.split_batches(None, None, list(zip(states, pairs)), total)
+    assert [[state.pin for state, _ in batch.runs] for batch in batches] == [["A"], ["B"], ["C"]]
+    whole = characterise.split_batches(None, None, list(zip(states, pairs)), 85 * 12)
+    assert len(whole) == 1 and whole[0].count == 255
+
+
+# ------------------------------------------------------------------------------
+#  Measurement on made-up waveforms
+# ------------------------------------------------------------------------------
+
+def _item(ramp=30e-12, width=470e-12):
+    return Stimulus(slew=0.6 * ramp, load=1e-15, ramp=ramp, width=width, tmax=1e-12)
+
+
+def _plot(item, delay=20e-12, output_ramp=40e-12, settle=True):
+    """An inverter: input ramps up then down, output follows inverted after a delay."""
+    time = np.linspace(0.0, item.stop, 20001)
+    rise, fall = item.rise_start, item.fall_start
+    v_in = VDD * (np.clip((time - rise) / item.ramp, 0, 1) - np.clip((time - fall) / item.ramp, 0, 1))
+    in_cross = (rise + item.ramp / 2, fall + item.ramp / 2)
+    out_down = np.clip((time - (in_cross[0] + delay - output_ramp / 2)) / output_ramp, 0, 1)
+    out_up = np.clip((time - (in_cross[1] + delay - output_ramp / 2)) / output_ramp, 0, 1)
+    v_out = VDD * (1 - out_down + out_up) if settle else VDD * (1 - 0.9 * out_down)
+    i_in = np.gradient(v_in, time) * 2e-15
+    return {"time": time, "v(a)": v_in, "i(vq_a)": i_in, "v(y)": v_out, "i(vo_y)": np.zeros_like(time)}
+
+
+def test_measure_delay_transition_and_charge():
+    item = _item()
+    rise, fall = characterise.measure(_plot(item), INVERTING, item, VDD, KIT_THRESHOLDS, "made-up")
+    for edge in (rise, fall):
+        assert edge.delay == pytest.approx(20e-12, abs=0.05e-12)
+        assert edge.transition == pytest.approx(0.6 * 40e-12, abs=0.05e-12)
+    assert (rise.output_edge, fall.output_edge) == ("fall", "rise")
+    assert rise.charge == pytest.approx(2e-15 * VDD, rel=1e-3)
+    assert fall.charge == pytest.approx(-2e-15 * VDD, rel=1e-3)
+    assert rise.charge_first == pytest.approx(rise.charge_second, rel=1e-3)
+
+
+def test_measure_derate():
+    item = _item()
+    derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 0.5)
+    edge = characterise.measure(_plot(item), INVERTING, item, VDD, derated, "made-up")[0]
+    assert edge.transition == pytest.approx(2 * 0.6 * 40e-12, abs=0.1e-12)
+
+
+def test_measure_unsettled_output():
+    item = _item()
+    with pytest.raises(NotSettled, match="ends at"):
+        characterise.measure(_plot(item, settle=False), INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+
+
+def test_measure_missing_waveform_and_short_run():
+    item = _item()
+    plot = _plot(item)
+    del plot["i(vq_a)"]
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.measure(plot, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+    plot = _plot(item)
+    cut = plot["time"] < item.stop / 2
+    with pytest.raises(CharacteriseError, match="ends at"):
+        characterise.measure({name: values[cut] for name, values in plot.items()}, INVERTING, item,
+                             VDD, KIT_THRESHOLDS, "x")
+
+
+def test_step_too_coarse_both_orders():
+    item = _item()
+    fast = SimpleNamespace(transition=10e-12)
+    slow = SimpleNamespace(transition=100e-12)
+    for edges in ([fast, slow], [slow, fast]):
+        assert characterise.step_too_coarse(item, edges) == 10e-12
+    fine = Stimulus(item.slew, item.load, item.ramp, item.width, 0.4e-12)
+    assert characterise.step_too_coarse(fine, [fast, slow]) is None
+
+
+def test_raw_reader_rejects_garbled(tmp_path):
+    path = tmp_path / "arcs.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nFlags: real\nVariables:\n"
+                     b"\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(spice.SimulationError, match="short"):
+        spice.read_raw(path)
+    path.write_bytes(b"garbage")
+    with pytest.raises(spice.SimulationError, match="no binary"):
+        spice.read_raw(path)
+
+
+# ------------------------------------------------------------------------------
+#  Drive
+# ------------------------------------------------------------------------------
+
+def _fits(cell):
+    fit = {+1: SimpleNamespace(r_differential=7400.0, cg_per_um=1.26e-15, cd_per_um=0.4e-15),
+           -1: SimpleNamespace(r_differential=10600.0, cg_per_um=1.0e-15, cd_per_um=0.26e-15)}
+    return {netlist.kind_key(device.model, device.w_um, device.l_um): fit[netlist.polarity(device)]
+            for device in cell.devices}
+
+
+def test_drive_folds_fingers_and_finds_stacks():
+    inverter = netlist.read_cell("sky130_fd_sc_hd__clkinv_8")
+    found = characterise.drive(inverter, _fits(inverter))
+    pull_ups = sum(1 for device in inverter.devices if netlist.polarity(device) < 0)
+    assert found.weakest_path[("Y", -1)] == pytest.approx(10600.0 / pull_ups)
+
+    nor3 = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
+    found = characterise.drive(nor3, _fits(nor3))
+    assert found.weakest_path[("Y", -1)] == pytest.approx(3 * 10600.0)
+    assert found.strongest[("Y", +1)] == pytest.approx(7400.0 / 3)
+
+
+def test_transition_floor_grows_with_the_ramp():
+    inverter = netlist.read_cell("sky130_fd_sc_hd__clkinv_8")
+    found = characterise.drive(inverter, _fits(inverter))
+    fast = found.transition_floor("Y", 1e-15, 1e-12)
+    slow = found.transition_floor("Y", 1e-15, 2.5e-9)
+    assert slow > 10 * fast
+
+
+# ------------------------------------------------------------------------------
+#  Step rule against a quarter step, nor3_1 in ngspice
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nor3(tmp_path_factory):
+    environ = {name: value for name, value in os.environ.items() if name != "SIGNOFF_HEADER"}
+    header = spice.model_header("tt", environ=environ)
+    build = tmp_path_factory.mktemp("nor3")
+    cell = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
+    logic = cells.characterise_logic([cell], "tt", header, build)[cell.name]
+    kinds = netlist.inventory([cell])
+    results = spice.run_jobs([devices.sweep_job(kind, "tt", header) for kind in kinds], header, build)
+    version = spice.ngspice_version()
+    device_fits = {kind.key: fits.fit_device(kind.key, devices.build_table(kind, "tt", result, version),
+                                             verify.STEP_LOAD)
+                   for kind, result in zip(kinds, results)}
+    waveform = kitlib.read_header(kitlib.kit_liberty_path("tt")).driver_waveform
+    return SimpleNamespace(cell=cell, logic=logic, header=header, build=build, waveform=waveform,
+                           drive=characterise.drive(cell, device_fits))
+
+
+@pytest.mark.parametrize("slew, load", [(1e-11, 5e-16), (1.5e-9, 5e-16)])
+def test_step_rule_matches_a_quarter_step(nor3, slew, load):
+    state = nor3.logic.states[0]
+    rule = characterise.stimulus(state, Request(slew, load), nor3.waveform, nor3.drive)
+    quarter = Stimulus(rule.slew, rule.load, rule.ramp, rule.width,
+                       characterise.six_digits(rule.tmax / 4))
+    batch = characterise.Batch(nor3.cell, nor3.logic, [(state, [(None, rule), (None, quarter)])])
+    [result] = spice.run_jobs([characterise.arcs_job(batch, "tt", nor3.header)], nor3.header,
+                              nor3.build)
+    plots = spice.read_raw(result.path("arcs.raw"))
+    coarse = characterise.measure(plots[0], state, rule, VDD, KIT_THRESHOLDS, "rule")
+    fine = characterise.measure(plots[1], state, quarter, VDD, KIT_THRESHOLDS, "quarter")
+    assert characterise.step_too_coarse(rule, coarse) is None
+    for one, other in zip(coarse, fine):
+        assert one.delay == pytest.approx(other.delay, rel=0.01, abs=0.1e-12)
+        assert one.transition == pytest.approx(other.transition, rel=0.01, abs=0.1e-12)
