@@ -52,25 +52,34 @@ def command_run(arguments):
     build = spice.build_folder()
     header = stages.own_header(arguments.corner)
     started = time.perf_counter()
-    marks = [("device sweeps", 0)]
+
+    # each stage's decks and wall time, for make bench
+    marks = []
+
+    def begin(stage):
+        marks.append([stage, len(spice.history), time.perf_counter(), None])
+
+    def end():
+        marks[-1][3] = time.perf_counter() - marks[-1][2]
+        return marks[-1][3]
+
+    begin("device sweeps")
     cells, kinds = stages.tables_stage(arguments.corner, header, build)
+    end()
 
-    start = time.perf_counter()
-    marks.append(("playback and fits", len(spice.history)))
+    begin("playback and fits")
     checks = stages.run_checks(kinds, arguments.corner, header, build, cells[studies.RING_CELL])
-    print(f"playback and fits: {time.perf_counter() - start:.1f} s wall")
+    print(f"playback and fits: {end():.1f} s wall")
 
-    start = time.perf_counter()
-    marks.append(("ring and taper", len(spice.history)))
+    begin("ring and taper")
     ring_cell = cells[studies.RING_CELL]
     found = stages.run_studies(ring_cell, netlist.subckt_text(ring_cell), kinds, arguments.corner,
                                header, build)
-    print(f"ring and taper: {time.perf_counter() - start:.1f} s wall")
+    print(f"ring and taper: {end():.1f} s wall")
 
-    marks.append(("library", len(spice.history)))
-    library_start = time.perf_counter()
+    begin("library")
     _library(arguments, header, build, kinds)
-    library_wall = time.perf_counter() - library_start
+    end()
     wall = time.perf_counter() - started
 
     print()
@@ -98,13 +107,14 @@ def command_run(arguments):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", file=stream)
     runs = []
-    for number, (stage, begin) in enumerate(marks):
-        end = marks[number + 1][1] if number + 1 < len(marks) else len(spice.history)
+    for number, (stage, first, _, _) in enumerate(marks):
+        last = marks[number + 1][1] if number + 1 < len(marks) else len(spice.history)
         runs += [{"stage": stage, "name": result.name, "hit": result.hit, "seconds": result.seconds,
                   "analysis_seconds": result.analysis_seconds, "points": result.points}
-                 for result in spice.history[begin:end]]
+                 for result in spice.history[first:last]]
     (folder / "run_stats.json").write_text(json.dumps({
-        "wall_seconds": wall, "library_wall_seconds": library_wall, "runs": runs}, indent=1))
+        "wall_seconds": wall, "stage_seconds": {stage: seconds for stage, _, _, seconds in marks},
+        "runs": runs}, indent=1))
     if arguments.reports:
         target = Path(arguments.reports)
         target.mkdir(parents=True, exist_ok=True)
@@ -191,26 +201,40 @@ def _timed_run(corner_name, build):
     return wall, peak, stats
 
 
+MEASURED = {"device stage": ("device sweeps",), "library build": ("library",),
+            "main job": ("device sweeps", "playback and fits", "ring and taper", "library")}
+
+
 def command_measure(arguments):
     rows = []
     with tempfile.TemporaryDirectory(prefix="ebbcurrent-measure-") as folder:
         build = Path(folder) / "build"
         for label in ("cold", "warm"):
-            wall, peak, stats = _timed_run(arguments.corner, build)
-            runs = stats["runs"]
-            fresh = [run for run in runs if not run["hit"]]
-            analysis = sum(run["analysis_seconds"] or 0.0 for run in fresh)
-            points = sum(run["points"] for run in fresh)
-            ratio = f"{wall / (analysis / spice.WORKERS):6.2f}" if analysis > 0 else f"{'n/a':>6s}"
-            rows.append((label, len(runs), len(fresh), points, wall, analysis, ratio, peak / 2**20))
+            total, peak, stats = _timed_run(arguments.corner, build)
+            for part, names in MEASURED.items():
+                runs = [run for run in stats["runs"] if run["stage"] in names]
+                fresh = [run for run in runs if not run["hit"]]
+                analysis = sum(run["analysis_seconds"] or 0.0 for run in fresh)
+                points = sum(run["points"] for run in fresh)
+                wall = total if part == "main job" else sum(stats["stage_seconds"][name]
+                                                            for name in names)
+                ratio = f"{wall / (analysis / spice.WORKERS):6.2f}" if analysis > 0 else f"{'n/a':>6s}"
+                rows.append((label, part, len(runs), len(fresh), points, wall, analysis, ratio,
+                             peak / 2**20))
+        written = sorted((build / "lib").glob("ebbcurrent__*.lib"))
+        if not written:
+            raise spice.SimulationError(f"{build / 'lib'}: the main job wrote no Liberty")
+        size = written[0].stat().st_size
 
-    print(f"{'cache':6s} {'decks':>6s} {'run':>4s} {'points':>10s} {'wall s':>8s} "
+    print(f"{'cache':6s} {'part':14s} {'decks':>6s} {'loads':>6s} {'points':>10s} {'wall s':>8s} "
           f"{'analysis s':>10s} {'ratio':>6s} {'peak MB':>8s}")
-    for label, decks, fresh, points, wall, analysis, ratio, peak in rows:
-        print(f"{label:6s} {decks:6d} {fresh:4d} {points:10d} {wall:8.1f} {analysis:10.1f} "
-              f"{ratio} {peak:8.0f}")
-    print("ratio: wall time over the sum of ngspice analysis times of the decks run, over two "
-          "workers; peak: resident memory of the whole process tree, sampled every 0.1 s")
+    for label, part, decks, fresh, points, wall, analysis, ratio, peak in rows:
+        print(f"{label:6s} {part:14s} {decks:6d} {fresh:6d} {points:10d} {wall:8.1f} "
+              f"{analysis:10.1f} {ratio} {peak:8.0f}")
+    print(f"written Liberty: {size / 1e3:.1f} kB")
+    print("loads: decks simulated, each loading the models once; ratio: wall time over the sum of "
+          "ngspice analysis times of the decks run, over two workers; peak: resident memory of "
+          "the whole process tree, sampled every 0.1 s")
     return 0
 
 

@@ -11,7 +11,12 @@ The flow runs in stages that hand files to each other under `build/`. The stages
 | Inventory | the kit's cell netlists | distinct devices (model, W and L in um, parameter text as written) | `ebbcurrent.netlist` |
 | Device sweeps | device list | `build/tables/CORNER/MODEL_wW_lL.npz` | `ebbcurrent.devices`, `ebbcurrent.tables` |
 | Fits and studies | tables, ring and chain runs | R_eff, Cg and Cd per um, ring and taper figures, histograms | `ebbcurrent.fits`, `ebbcurrent.studies`, `ebbcurrent.reports` |
-| Verification | tables, direct runs | DC and transient table playback, step responses, model-card hand values | `ebbcurrent.verify` |
+| Function and arc states | cell netlists, one DC deck a cell | truth tables, Liberty functions, arc states with when and sdf_cond | `ebbcurrent.cells` |
+| Cell characterisation | arc states, the kit Liberty's header values and index grids, device fits | delay, transition and input charge on refined grids | `ebbcurrent.kitlib`, `ebbcurrent.characterise` |
+| Liberty | characterised cells, the kit LEF's areas, `signoff/excluded.toml` | `build/lib/ebbcurrent__tt_025C_1v80.lib` and its clkinv_8 sample | `ebbcurrent.liberty` |
+| Verification | tables, Liberty, direct runs | DC and transient table playback, step responses, model-card hand values, pin capacitance against the devices | `ebbcurrent.verify`, `ebbcurrent.bench` |
+
+`ebbcurrent.stages` runs the stages in order and `ebbcurrent.cli` parses the commands.
 
 Every simulation goes through one runner (`ebbcurrent.spice`). Decks are templates under `ebbcurrent/decks/`, filled with `string.Template`, and each deck holds a whole table. Results are cached under `build/cache/KEY/`, where the key is the SHA-256 of the rendered deck, the ngspice version (the `ngspice-NN` of `ngspice --version`) and the digests of every model file that the header reaches. Runs go to a pool of two joblib workers, one run folder each, with ngspice held to one thread. A run that exits non-zero, prints an error line or leaves a data file missing or short raises `SimulationError`, and nothing is defaulted.
 
@@ -21,9 +26,15 @@ The project's own decks load `libs.tech/combined/sky130.lib.spice` at the corner
 
 Each distinct (model, W, L) is swept once per corner with the body at its rail. One deck runs the DC sweep of Vds over Vgs in 25 mV steps and one transient of gate ramps at every Vds row and drain ramps at every Vgs level. The grid runs 0.4 V past each rail, so that a settled output lies inside the table, and the part from 0 to VDD is the 73 by 73 grid from which every fit is taken. Terminal charge is the integral of the gate and drain source currents along those ramps, less the DC current of the same deck, so it holds the overlap and junction charge. A pfet is swept with its source and body at VDD and stored in source-referred magnitudes, with polarity -1 in the file's record.
 
-### 1.2 Sign-off
+### 1.2 Cell characterisation
 
-Sign-off is the machine's `signoff` command, which the project needs and does not ship. It reads `signoff/ebbcurrent.toml`, runs the project's benches (`python -m ebbcurrent bench NAME`) under its own model header and judges the specification rows. Only a last line of `SIGNOFF PASS` counts as signed off. Items not met or not built yet stand in `signoff/pending`, one row each with its reason.
+The function of each cell comes from an ngspice DC run over every input vector, reduced with sympy's SOPform. Each input, output and side state in which the output follows the input is one arc state, written as its own timing group with `when` and `sdf_cond`. One deck runs a cell's arc states over the whole grid and the centres of its grid cells, one transient a point with the input rising and then falling, through 0 V sources that give the load current and the input charge. The first grid is the kit's index_1 and the cell's own index_2, and a grid cell whose centre misses the interpolated table by more than half of max(5%, 2 ps) gets both midpoints added, three passes at most. A cell that still misses is left out of the Liberty by `signoff/excluded.toml` and stands in `signoff/pending`.
+
+Only the sample `lib/ebbcurrent_sample__tt_025C_1v80.lib` (clkinv_8 alone) is committed, and sign-off holds it equal to a fresh build. The datasheet of Release 2 is `doc/release2.rst`.
+
+### 1.3 Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not ship. It reads `signoff/ebbcurrent.toml`, checks the written Liberty with OpenSTA, Yosys and its own ngspice runs, runs the project's benches (`python -m ebbcurrent bench NAME`) under its own model header and judges the specification rows. Only a last line of `SIGNOFF PASS` counts as signed off. Items not met or not built yet stand in `signoff/pending`, one row each with its reason.
 
 ## 2 Set-up
 
@@ -32,16 +43,16 @@ The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| signoff | sign-off of the benches and specification rows |
+| signoff | sign-off of the Liberty, the benches and the specification rows |
 | Python 3.11 or later with venv | the package and its tests |
 
 Two commands do the whole set-up:
 
 ```
-make run     # installs into .venv and runs the main job at tt
-make test    # unit tests, a build from an empty cache, the pending list and sign-off
+make run     # installs into .venv and runs the main job at tt, the Liberty included
+make test    # unit tests, a build from an empty cache, sign-off and the pending list
 ```
 
-`make test` fails when sign-off fails or when a row of `signoff/pending`, or an item that sign-off left open, is an accuracy gate. Two more targets serve measurement: `make bench` runs the main job from a cold and a warm cache and prints decks, points, wall and analysis time and peak memory, and `make report` writes the histograms and figures of a run into `reports/`.
+`make test` fails when sign-off fails or when a row of `signoff/pending`, or an item that sign-off left open, is an accuracy gate. More targets serve work and measurement: `make lib` writes the Liberty and its sample from the cache, `make bench` runs the main job from a cold and a warm cache and prints decks, model loads, points, wall and analysis time, peak memory and the size of the Liberty for the device stage and the library build, and `make report` writes the histograms and figures of a run into `reports/`. After sign-off, `python -m ebbcurrent median` draws the kit median by arc class into `reports/`.
 
-The datasheet of Release 1 is `doc/release1.rst`, and the design review table is `doc/design_review.rst`.
+The datasheets are `doc/release1.rst` and `doc/release2.rst`, and the design review table is `doc/design_review.rst`.
