@@ -7,12 +7,12 @@ ebbcurrent Release 1 datasheet
 
 Release 1 turns the transistors of the sky130_fd_sc_hd cells into current and terminal-charge tables at tt, proves the tables by playing them back in ngspice, fits first-order delay parameters to them and holds those parameters to independent numbers: the model cards, direct step responses, a ring oscillator and a tapered buffer chain. No Liberty is written in this release, so sign-off runs with ``models.no_liberty`` and its specification rows judge the work.
 
-Every figure below was produced by one run of ``python -m ebbcurrent run --corner tt --reports reports`` with ngspice-45 at tt (25 C, 1.8 V), on the models of ``libs.tech/combined/sky130.lib.spice``. Its printed figures are committed as ``reports/figures_tt.txt`` and its histograms as ``reports/first_order_errors.png``. The sign-off figures come from ``signoff run signoff/ebbcurrent.toml``, whose benches rerun the same decks under sign-off's own model header and printed the same values.
+Every figure below, apart from the run cost of section 10, was produced by one run of ``python -m ebbcurrent run --corner tt --reports reports`` with ngspice-45 at tt (25 C, 1.8 V), on the models of ``libs.tech/combined/sky130.lib.spice`` and with buf_1 among the nine cells of the inventory. Its printed figures are committed as ``reports/figures_tt.txt`` and its histograms as ``reports/first_order_errors.png``. The sign-off values of section 9 are the figure lines that this run prints at the end of ``reports/figures_tt.txt``. Sign-off (``signoff run signoff/ebbcurrent.toml``) judges the same rows through benches that rerun the same decks under its own model header.
 
 2 Devices
 =========
 
-The inventory reads the eight cells from the kit's netlists and keeps each instance's parameter text as written. It finds the five devices listed below, all at L 0.15 um.
+The inventory reads the nine cells from the kit's netlists and keeps each instance's parameter text as written. It finds the seven devices listed below, all at L 0.15 um.
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +24,17 @@ The inventory reads the eight cells from the kit's netlists and keeps each insta
      - 0.42
      - 21
    * - sky130_fd_pr__nfet_01v8
+     - 0.52
+     - 2
+   * - sky130_fd_pr__nfet_01v8
      - 0.65
      - 23
    * - sky130_fd_pr__pfet_01v8_hvt
      - 0.42
      - 12
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 0.79
+     - 2
    * - sky130_fd_pr__pfet_01v8_hvt
      - 0.84
      - 2
@@ -80,7 +86,7 @@ Note that a ramp of 1 ps a step left the pfet gate charge 0.36% short, because i
 4 Table playback
 ================
 
-In the DC run each table2D source stands beside its transistor at bias points that the sweep never sampled: the 104 by 104 half-step offsets of the whole grid and 200 points drawn over it with seed 1. In the transient run each nfet is paired with each pfet. The table inverter (current, gate charge and drain charge as table sources) and the transistor inverter are each driven through a kit clkinv_1, so that the gate charge loads a real driver, at slews of 17, 77 and 330 ps and loads of 2.1, 9.3 and 27 fF, on both edges. The delay from the input ramp and the charge drawn by each gate edge are compared, and a point whose table node leaves the grid fails with a ratio of 1000. The worst points are listed below.
+In the DC run each table2D source stands beside its transistor at bias points that the sweep never sampled: the 104 by 104 half-step offsets of the whole grid and 200 points drawn over it with seed 1. In the transient run each of the three nfets is paired with each of the four pfets (12 pairs). The table inverter (current, gate charge and drain charge as table sources) and the transistor inverter are each driven through a kit clkinv_1, so that the gate charge loads a real driver, at slews of 17, 77 and 330 ps and loads of 2.1, 9.3 and 27 fF, on both edges. The delay from the input ramp and the charge drawn by each gate edge are compared, and a point whose table node leaves the grid fails with a ratio of 1000. The worst points are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +96,7 @@ In the DC run each table2D source stands beside its transistor at bias points th
      - Value
      - Limit
    * - ids_worst_pct
-     - nfet_01v8 W 0.42 at Vgs 0.3375 V, Vds -0.3375 V, in the margin (-1.7721 uA against -1.8509 uA); inside the rails the worst is 3.01 at Vgs 0.9875 V, Vds 0.0125 V
+     - nfet_01v8 W 0.42 at Vgs 0.3375 V, Vds -0.3375 V, in the margin (-1.7721 uA against -1.8509 uA)
      - 4.25
      - at most 5
    * - delay_worst_of_bound
@@ -124,6 +130,13 @@ The fits follow the inverter delay methods of the lecture "MOS Inverter Dynamic 
      - 1.2554
      - 0.3956
      - 1.5133
+   * - nfet_01v8 W 0.52
+     - fall
+     - 5997
+     - 5981
+     - 1.2578
+     - 0.3956
+     - 1.5135
    * - nfet_01v8 W 0.65
      - fall
      - 4644
@@ -138,6 +151,13 @@ The fits follow the inverter delay methods of the lecture "MOS Inverter Dynamic 
      - 1.0187
      - 0.2552
      - 1.3476
+   * - pfet_01v8_hvt W 0.79
+     - rise
+     - 13458
+     - 13356
+     - 1.0115
+     - 0.2552
+     - 1.3470
    * - pfet_01v8_hvt W 0.84
      - rise
      - 12665
@@ -167,22 +187,22 @@ With kappa = W / Wu and Wu the least width of each model, R kappa and C / kappa 
      - Cg (%)
      - Cd (%)
    * - nfet_01v8
-     - 3.25
-     - 3.24
+     - 3.31
+     - 3.28
      - 0.28
      - 0.01
    * - pfet_01v8_hvt
-     - 0.69
-     - 0.53
+     - 0.75
+     - 0.62
      - 1.57
      - 0.01
 
 5.2 Independent checks
 ----------------------
 
-The gate capacitance in strong inversion is compared with Coxe (L - 2 DLC) + CGSO + CGDO, where TOXE, DLC, CGSO and CGDO are those of the bin that ngspice picks for the kit's parameter text (nfet: TOXE 4.148 nm, DLC 9.879 nm, CGSO and CGDO 0.2449 fF/um; pfet: 4.23 nm, -2.56 nm, 0.0593 fF/um). The hand values are 1.5741 fF/um for the nfet and 1.3850 fF/um for the pfet, so the ratios are 0.961 and 0.972.
+The gate capacitance in strong inversion is compared with Coxe (L - 2 DLC) + CGSO + CGDO, where TOXE, DLC, CGSO and CGDO are those of the bin that ngspice picks for the kit's parameter text (nfet: TOXE 4.148 nm, DLC 9.879 nm, CGSO and CGDO 0.2449 fF/um; pfet: 4.23 nm, -2.56 nm, 0.0593 fF/um). The hand values are 1.5741 fF/um for the nfet and 1.3850 fF/um for the pfet, so the ratios of the tables to them are 0.961 to 0.962 for the three nfets and 0.972 to 0.973 for the four pfets.
 
-Each tau is compared with a direct step response (1 ps input edge) of an inverter made of an nfet and a pfet of the inventory into 10 fF. The estimate is 0.69 R_eff (Cload + Cd W of both devices), built from the published values of the table above, so that an error in R_eff or Cd moves it. It leaves out the input coupling, which is the known error of a step-input first-order model. The comparison is listed below.
+Each tau is compared with a direct step response (1 ps input edge) of an inverter made of an nfet and a pfet of the inventory into 10 fF, for each of the 12 pairs. The estimate is 0.69 R_eff (Cload + Cd W of both devices), built from the published values of the table above, so that an error in R_eff or Cd moves it. It leaves out the input coupling, which is the known error of a step-input first-order model. The comparison is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +228,20 @@ Each tau is compared with a direct step response (1 ps input edge) of an inverte
      - 181.62
      - 6.20
      - 5.27
+   * - 0.42 / 0.79
+     - fall
+     - 58.51
+     - 53.19
+     - 53.33
+     - 9.09
+     - 8.86
+   * - 0.42 / 0.79
+     - rise
+     - 103.93
+     - 95.98
+     - 96.71
+     - 7.65
+     - 6.94
    * - 0.42 / 0.84
      - fall
      - 58.78
@@ -236,6 +270,62 @@ Each tau is compared with a direct step response (1 ps input edge) of an inverte
      - 77.21
      - 8.40
      - 7.77
+   * - 0.52 / 0.42
+     - fall
+     - 46.16
+     - 42.75
+     - 42.87
+     - 7.38
+     - 7.13
+   * - 0.52 / 0.42
+     - rise
+     - 194.32
+     - 180.53
+     - 182.31
+     - 7.10
+     - 6.18
+   * - 0.52 / 0.79
+     - fall
+     - 47.81
+     - 43.15
+     - 43.26
+     - 9.75
+     - 9.51
+   * - 0.52 / 0.79
+     - rise
+     - 105.28
+     - 96.35
+     - 97.08
+     - 8.49
+     - 7.79
+   * - 0.52 / 0.84
+     - fall
+     - 48.02
+     - 43.20
+     - 43.32
+     - 10.04
+     - 9.80
+   * - 0.52 / 0.84
+     - rise
+     - 99.42
+     - 90.80
+     - 91.48
+     - 8.67
+     - 7.99
+   * - 0.52 / 1.0
+     - fall
+     - 48.70
+     - 43.37
+     - 43.49
+     - 10.94
+     - 10.70
+   * - 0.52 / 1.0
+     - rise
+     - 84.79
+     - 76.98
+     - 77.50
+     - 9.21
+     - 8.60
    * - 0.65 / 0.42
      - fall
      - 36.31
@@ -250,6 +340,20 @@ Each tau is compared with a direct step response (1 ps input edge) of an inverte
      - 183.22
      - 8.22
      - 7.31
+   * - 0.65 / 0.79
+     - fall
+     - 37.58
+     - 33.58
+     - 33.67
+     - 10.63
+     - 10.41
+   * - 0.65 / 0.79
+     - rise
+     - 107.04
+     - 96.82
+     - 97.56
+     - 9.54
+     - 8.85
    * - 0.65 / 0.84
      - fall
      - 37.75
@@ -282,7 +386,7 @@ Each tau is compared with a direct step response (1 ps input edge) of an inverte
 6 Ring oscillator
 =================
 
-An 11-stage ring of clkinv_1, each stage loaded only by the next, is started with its first node held low. Five periods after the first two give tau_p = 1 / (2 n f) = 29.20 ps. One clkinv_1 stage in a chain of five, driven through two stages and loaded by two, falls in 28.56 ps and rises in 29.75 ps, a mean 0.15% from the ring. The first-order estimate 0.69 R_eff (Cd + Cg) of clkinv_1, with its two pfets in parallel, is 13.37 ps by the differential equation and 13.43 ps by average current, 54% short of the ring. The estimate leaves out the input slope, which in the ring is as slow as the output, so this row is printed without a bound.
+An 11-stage ring of clkinv_1, each stage loaded only by the next, is started with its first node held low. Five periods after the first two give tau_p = 1 / (2 n f) = 29.20 ps. One clkinv_1 stage in a chain of five, driven through two stages and loaded by two, falls in 28.56 ps and rises in 29.75 ps, a mean 0.16% from the ring. The first-order estimate 0.69 R_eff (Cd + Cg) of clkinv_1, with its two pfets in parallel, is 13.37 ps by the differential equation and 13.43 ps by average current, 54% short of the ring. The estimate leaves out the input slope, which in the ring is as slow as the output, so this row is printed without a bound.
 
 7 Tapered buffer
 ================
@@ -294,12 +398,12 @@ The swept chains scale every clkinv_1 device by a^i, use the nearest whole numbe
 8 Error histograms
 ==================
 
-The histograms of ``reports/first_order_errors.png`` show the signed error of both first-order estimates against the step responses (12 edges), the ring (one period) and the chains (26 chains). The step estimates lie 5 to 12% short, the ring estimate 54% short and the chain estimates 19 to 45% short. The chain error is largest at small a, where each stage is lightly loaded and its input slope weighs most. The estimates are reports only and are never written to Liberty.
+The histograms of ``reports/first_order_errors.png`` show the signed error of both first-order estimates against the step responses (24 edges), the ring (one period) and the chains (26 chains). The step estimates lie 5 to 12% short, the ring estimate 54% short and the chain estimates 19 to 45% short. The chain error is largest at small a, where each stage is lightly loaded and its input slope weighs most. The estimates are reports only and are never written to Liberty.
 
 9 Sign-off rows
 ===============
 
-The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed below. The first three are accuracy gates.
+The rows of ``signoff/ebbcurrent.toml`` and the values printed for them at the end of ``reports/figures_tt.txt`` are listed below. The first three are accuracy gates.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +421,7 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - 0.008
      - at most 1
    * - fits.scaling_spread_pct
-     - 3.25
+     - 3.31
      - at most 10
    * - fits.cg_hand_ratio_n
      - 0.961
@@ -353,12 +457,12 @@ The rows of ``signoff/ebbcurrent.toml`` and their measured values are listed bel
      - 0
      - at most 5
 
-The planted faults of this release are caught by sign-off's faults check on a value: W taken in metres turns ``fits.cg_hand_ratio_n`` into 961575, the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1671.22, and an effective resistance written at twice its value turns ``fits.de_step_worst_pct`` into 87.60.
+The planted faults of this release are caught by sign-off's faults check on a value. In ``signoff run signoff/ebbcurrent.toml`` with buf_1 in the inventory, W taken in metres turns ``fits.cg_hand_ratio_n`` into 961575, the exchanged n and p tables at W 0.42 turn ``playback.ids_worst_pct`` into 1671.22, and an effective resistance written at twice its value turns ``fits.de_step_worst_pct`` into 87.60.
 
 10 Run cost
 ===========
 
-``make bench`` runs the main job twice in a scratch folder, first from an empty cache and then from the cache it filled, with two workers. The figures below were measured on an 8-core machine.
+``make bench`` runs the main job twice in a scratch folder, first from an empty cache and then from the cache it filled, with two workers. The figures below were measured on an 8-core machine before buf_1 joined the inventory, with 16 decks, and the datasheet of Release 2 gives the cost measured since.
 
 .. list-table::
    :header-rows: 1

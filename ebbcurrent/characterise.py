@@ -215,23 +215,20 @@ def centre_ratio(table_value, simulated):
 
 @dataclass(frozen=True)
 class Stimulus:
+    """One point: a transient for each input edge, each from its own operating point."""
     slew: float                       # s, 20% to 80% of the input
     load: float                       # F
     ramp: float                       # s, rail to rail
-    width: float                      # s, input held at the rail after its ramp
+    hold: float                       # s, from the edge's start to the end of its transient
     tmax: float                       # s, transient step limit
 
     @property
-    def rise_start(self):
+    def start(self):
         return START
 
     @property
-    def fall_start(self):
-        return START + self.ramp + self.width
-
-    @property
     def stop(self):
-        return six_digits(START + 2 * (self.ramp + self.width))
+        return six_digits(START + self.hold)
 
 
 @dataclass(frozen=True)
@@ -244,7 +241,7 @@ class Request:
 
 
 def stimulus(state, request, waveform, cell_drive):
-    """Input edges, hold and step of one point.
+    """Edge, hold and step of one point.
 
     The deck's loop hands values to ngspice through $&, which keeps six
     significant digits, so each value is rounded here and both sides use
@@ -254,7 +251,7 @@ def stimulus(state, request, waveform, cell_drive):
     hold = request.growth * cell_drive.hold(state.output, request.load, ramp)
     transition = request.transition or cell_drive.transition_floor(state.output, request.load, ramp)
     tmax = six_digits(spice.max_step(ramp, transition) * (1 - 1e-5))
-    return Stimulus(request.slew, six_digits(request.load), ramp, six_digits(hold - ramp), tmax)
+    return Stimulus(request.slew, six_digits(request.load), ramp, six_digits(hold), tmax)
 
 
 def step_too_coarse(item, edges):
@@ -303,7 +300,6 @@ def arcs_job(batch, corner_name, header):
     vectors = []
     for name, values in (("ramps", [item.ramp for item in stimuli]),
                          ("loads", [item.load for item in stimuli]),
-                         ("widths", [item.width for item in stimuli]),
                          ("stops", [item.stop for item in stimuli]),
                          ("steps", [item.tmax for item in stimuli])):
         vectors += _vector_lines(name, values)
@@ -313,35 +309,36 @@ def arcs_job(batch, corner_name, header):
     for state, pairs in batch.runs:
         end = begin + len(pairs)
         side = dict(state.side)
+        pin, output = state.pin.lower(), state.output.lower()
         block = [f"* {state.label}"]
-        for pin in logic.inputs:
-            if pin != state.pin:
-                level = vdd * side[pin]
-                block.append(f"alter @vin_{pin.lower()}[pulse] = [ {level:g} {level:g} "
+        for other in logic.inputs:
+            if other != state.pin:
+                level = vdd * side[other]
+                block.append(f"alter @vin_{other.lower()}[pulse] = [ {level:g} {level:g} "
                              f"{START:.4e} 1e-12 1e-12 1e-9 4e-9 ]")
-        for pin in logic.outputs:
-            if pin != state.output:
-                block.append(f"alter @cl_{pin.lower()}[capacitance] = 0")
+        for other in logic.outputs:
+            if other != state.output:
+                block.append(f"alter @cl_{other.lower()}[capacitance] = 0")
         block += [
             f"let index = {begin}",
             f"while index < {end}",
             "  let ramp = ramps[index]",
             "  let load = loads[index]",
-            "  let width = widths[index]",
             "  let stop = stops[index]",
             "  let step = steps[index]",
-            "  let period = 2 * stop",
-            f"  alter @vin_{state.pin.lower()}[pulse] = [ 0 {vdd:g} {START:.4e} $&ramp $&ramp "
-            "$&width $&period ]",
-            f"  alter @cl_{state.output.lower()}[capacitance] = $&load",
-            "  tran $&step $&stop 0 $&step",
-            f"  write arcs.raw time v({state.pin.lower()}) i(vq_{state.pin.lower()}) "
-            f"v({state.output.lower()}) i(vo_{state.output.lower()})",
-            "  setplot const",
-            "  destroy all",
-            "  let index = index + 1",
-            "end",
+            "  let period = 4 * stop",
+            f"  alter @cl_{output}[capacitance] = $&load",
         ]
+        for low, high in ((0, vdd), (vdd, 0)):
+            block += [
+                f"  alter @vin_{pin}[pulse] = [ {low:g} {high:g} {START:.4e} $&ramp $&ramp "
+                "$&stop $&period ]",
+                "  tran $&step $&stop 0 $&step",
+                f"  write arcs.raw time v({pin}) i(vq_{pin}) v({output}) i(vo_{output})",
+                "  setplot const",
+                "  destroy all",
+            ]
+        block += ["  let index = index + 1", "end"]
         blocks.append("\n".join(block))
         begin = end
 
@@ -353,7 +350,7 @@ def arcs_job(batch, corner_name, header):
         vectors="\n".join(vectors), states="\n\n".join(blocks))
     labels = ",".join(state.label for state, _ in batch.runs)
     return spice.Job(name=f"arcs {cell.name} {labels} {corner_name}", deck=deck,
-                     outputs={"arcs.raw": batch.count}, points=2 * batch.count)
+                     outputs={"arcs.raw": 2 * batch.count}, points=2 * batch.count)
 
 
 # ------------------------------------------------------------------------------
@@ -420,61 +417,62 @@ def integral(time, values, after, before):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)))
 
 
-def measure(plot, state, item, vdd, thresholds, where):
-    """Both edges of one transient: input rising at rise_start, falling at fall_start."""
+def measure_edge(plot, state, item, input_edge, vdd, thresholds, where):
+    """One input edge at the item's start, from the operating point before it."""
     pin, output = state.pin.lower(), state.output.lower()
+    label = f"{where}, input {input_edge}"
     try:
         time = plot["time"]
         v_in, i_in = plot[f"v({pin})"], plot[f"i(vq_{pin})"]
         v_out = plot[f"v({output})"]
     except KeyError as error:
-        raise CharacteriseError(f"{where}: waveform {error} is missing") from None
+        raise CharacteriseError(f"{label}: waveform {error} is missing") from None
     if time[-1] < item.stop - 1e-3 * item.tmax:
-        raise CharacteriseError(f"{where}: transient ends at {time[-1]:.4e} s, "
+        raise CharacteriseError(f"{label}: transient ends at {time[-1]:.4e} s, "
                                 f"{item.stop:.4e} s expected")
 
-    results = []
-    inverting = state.sense == "negative_unate"
-    for input_edge, start, end in (("rise", item.rise_start, item.fall_start),
-                                   ("fall", item.fall_start, item.stop)):
-        input_rises = input_edge == "rise"
-        output_rises = input_rises != inverting
-        output_edge = "rise" if output_rises else "fall"
-        label = f"{where}, input {input_edge}"
+    input_rises = input_edge == "rise"
+    output_rises = input_rises != (state.sense == "negative_unate")
+    start, end = item.start, item.stop
 
-        # the output leaves one rail and settles at the other
-        begin_level = float(np.interp(start, time, v_out))
-        final_level = float(np.interp(end, time, v_out))
-        target = vdd if output_rises else 0.0
-        origin = 0.0 if output_rises else vdd
-        if abs(begin_level - origin) > SETTLED_SHARE * vdd:
-            raise NotSettled(f"{label}: output starts at {begin_level:.4f} V, not at {origin:g} V")
-        if abs(final_level - target) > SETTLED_SHARE * vdd:
-            raise NotSettled(f"{label}: output ends at {final_level:.4f} V, not within "
-                             f"{SETTLED_SHARE:.0%} of {target:g} V")
+    # the output leaves one rail and settles at the other
+    begin_level = float(np.interp(start, time, v_out))
+    final_level = float(np.interp(end, time, v_out))
+    target = vdd if output_rises else 0.0
+    origin = 0.0 if output_rises else vdd
+    if abs(begin_level - origin) > SETTLED_SHARE * vdd:
+        raise CharacteriseError(f"{label}: output starts at {begin_level:.4f} V, not at {origin:g} V")
+    if abs(final_level - target) > SETTLED_SHARE * vdd:
+        raise NotSettled(f"{label}: output ends at {final_level:.4f} V, not within "
+                         f"{SETTLED_SHARE:.0%} of {target:g} V")
 
-        # crossings
-        in_share = thresholds.input_rise if input_rises else thresholds.input_fall
-        out_share = thresholds.output_rise if output_rises else thresholds.output_fall
-        lower = thresholds.lower_rise if output_rises else thresholds.lower_fall
-        upper = thresholds.upper_rise if output_rises else thresholds.upper_fall
-        t_in = crossing(time, v_in, in_share * vdd, input_rises, start, end)
-        t_out = crossing(time, v_out, out_share * vdd, output_rises, start, end)
-        first, second = (lower, upper) if output_rises else (upper, lower)
-        t_first = crossing(time, v_out, first * vdd, output_rises, start, end)
-        t_second = crossing(time, v_out, second * vdd, output_rises, start, end)
-        if None in (t_in, t_out, t_first, t_second):
-            raise CharacteriseError(f"{label}: a threshold is never crossed")
+    # crossings
+    in_share = thresholds.input_rise if input_rises else thresholds.input_fall
+    out_share = thresholds.output_rise if output_rises else thresholds.output_fall
+    lower = thresholds.lower_rise if output_rises else thresholds.lower_fall
+    upper = thresholds.upper_rise if output_rises else thresholds.upper_fall
+    t_in = crossing(time, v_in, in_share * vdd, input_rises, start, end)
+    t_out = crossing(time, v_out, out_share * vdd, output_rises, start, end)
+    first, second = (lower, upper) if output_rises else (upper, lower)
+    t_first = crossing(time, v_out, first * vdd, output_rises, start, end)
+    t_second = crossing(time, v_out, second * vdd, output_rises, start, end)
+    if None in (t_in, t_out, t_first, t_second):
+        raise CharacteriseError(f"{label}: a threshold is never crossed")
 
-        # input charge, whole edge and the two halves of the swing
-        ramp_end = start + item.ramp
-        charge = integral(time, i_in, start, end)
-        charge_first = integral(time, i_in, start, t_in)
-        charge_second = integral(time, i_in, t_in, ramp_end)
-        results.append(EdgeResult(input_edge, output_edge, t_out - t_in,
-                                  (t_second - t_first) / thresholds.derate,
-                                  charge, charge_first, charge_second, t_in))
-    return results
+    # input charge, whole edge and the two halves of the swing
+    charge = integral(time, i_in, start, end)
+    charge_first = integral(time, i_in, start, t_in)
+    charge_second = integral(time, i_in, t_in, start + item.ramp)
+    return EdgeResult(input_edge, "rise" if output_rises else "fall", t_out - t_in,
+                      (t_second - t_first) / thresholds.derate, charge, charge_first,
+                      charge_second, t_in)
+
+
+def measure(plots, state, item, vdd, thresholds, where):
+    """Both edges of a point, from its rising and its falling transient."""
+    rising, falling = plots
+    return [measure_edge(rising, state, item, "rise", vdd, thresholds, where),
+            measure_edge(falling, state, item, "fall", vdd, thresholds, where)]
 
 
 # ------------------------------------------------------------------------------
@@ -550,19 +548,19 @@ def run_pass(plans, corner_name, header, waveform, thresholds, build):
         retry = []
         for (plan, batch), result in zip(layout, results):
             plots = spice.read_raw(result.path("arcs.raw"))
-            if len(plots) != batch.count:
+            if len(plots) != 2 * batch.count:
                 raise CharacteriseError(f"{result.path('arcs.raw')}: {len(plots)} transients, "
-                                        f"{batch.count} expected")
+                                        f"{2 * batch.count} expected")
             position = 0
             for state, pairs in batch.runs:
                 again = []
                 for request, item in pairs:
                     where = (f"{plan.cell.name} {state.label} slew {item.slew * 1e12:.4g} ps "
                              f"load {item.load * 1e15:.4g} fF")
-                    plot = plots[position]
-                    position += 1
+                    pair = plots[position:position + 2]
+                    position += 2
                     try:
-                        edges = measure(plot, state, item, vdd, thresholds, where)
+                        edges = measure(pair, state, item, vdd, thresholds, where)
                     except NotSettled:
                         if attempt == RETRIES:
                             raise

@@ -85,7 +85,7 @@ library ("ebbcurrent_sample__tt_025C_1v80") {
             related_ground_pin : "VGND";
             capacitance : 0.01798079;
             rise_capacitance : 0.01798025;
-            fall_capacitance : 0.01798134;
+            fall_capacitance : 0.01798132;
         }
         pin ("Y") {
             direction : output;
@@ -100,23 +100,23 @@ library ("ebbcurrent_sample__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0704681, 0.0878034, 0.122474, 0.162433, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.863057, 1.07537, 1.28768, 1.5");
                     index_2 ("0.0005, 0.00118649, 0.00187299, 0.00444459, 0.00701619, 0.0118327, 0.0166493, 0.0262825, 0.0443253, 0.0623681, 0.0984538, 0.166042, 0.23363, 0.368806, 0.621989, 0.875173, 1.38154");
-                    values ("0.01107266, 0.01160995, 0.01213925, 0.01405658, 0.01589127, 0.01917832, 0.02234575, 0.02850618, 0.03979706, 0.0509715, 0.07320761, 0.1147349, 0.1562166, 0.2391418, 0.3944214, 0.5496887, 0.8602116", \
-                            "0.01653229, 0.01724993, 0.01791971, 0.0199911, 0.02171214, 0.02490064, 0.02804381, 0.0342244, 0.04558278, 0.05680785, 0.07911664, 0.1207081, 0.1622202, 0.2451759, 0.4004784, 0.5557557, 0.8662873", \
-                            "0.02454306, 0.02568073, 0.02673895, 0.03019513, 0.03310919, 0.03769581, 0.04157622, 0.04798602, 0.05928984, 0.07053162, 0.09288301, 0.1345374, 0.1760998, 0.2591045, 0.414451, 0.5697481, 0.8802988", \
-                            "0.02817268, 0.02951696, 0.03076786, 0.03484581, 0.03827605, 0.04365856, 0.04819225, 0.05578287, 0.06731957, 0.07853576, 0.1008844, 0.1425562, 0.1841165, 0.2671416, 0.4225102, 0.5778145, 0.8883748", \
-                            "0.03139141, 0.03292423, 0.03435015, 0.03899847, 0.04290461, 0.04902241, 0.054162, 0.06273154, 0.07540921, 0.08658894, 0.1089184, 0.1505943, 0.1921504, 0.2751891, 0.4305718, 0.5858857, 0.896451", \
-                            "0.03701716, 0.03888404, 0.04062096, 0.04629168, 0.05105584, 0.05850971, 0.06475118, 0.07511445, 0.09039591, 0.1028003, 0.1250646, 0.1667126, 0.2082802, 0.2912973, 0.4467057, 0.6020329, 0.9126099", \
-                            "0.04264505, 0.04484037, 0.04688687, 0.05358202, 0.05921866, 0.06803922, 0.07542378, 0.08764838, 0.1055828, 0.1200595, 0.1437671, 0.1853562, 0.2269142, 0.3099409, 0.465313, 0.6206542, 0.9312438", \
-                            "0.04769566, 0.05017596, 0.05249109, 0.06008569, 0.06649937, 0.07655032, 0.08496749, 0.09889727, 0.119271, 0.1356501, 0.1622258, 0.2040622, 0.2455878, 0.3286146, 0.4839466, 0.6392893, 0.9498793", \
-                            "0.05673392, 0.05969085, 0.06245927, 0.07158425, 0.0793344, 0.09153428, 0.1017838, 0.1187629, 0.1435454, 0.1633806, 0.1953452, 0.241585, 0.2830375, 0.3659924, 0.5213273, 0.6765876, 0.9871846", \
-                            "0.06607501, 0.06948139, 0.07267824, 0.08326137, 0.09229966, 0.1066077, 0.1186738, 0.1387244, 0.1680258, 0.1914332, 0.2290084, 0.2829074, 0.3263357, 0.4091756, 0.5644657, 0.7196972, 1.030209", \
-                            "0.07469692, 0.07848619, 0.08204692, 0.09387424, 0.1040159, 0.1201437, 0.1338039, 0.1565754, 0.1899376, 0.2166028, 0.2593138, 0.3203015, 0.3688516, 0.45245, 0.6076319, 0.7628679, 1.073229", \
-                            "0.0828295, 0.086953, 0.09083224, 0.1037534, 0.11487, 0.1326098, 0.1476901, 0.1729127, 0.2099882, 0.2396594, 0.28714, 0.3547302, 0.4083275, 0.4957893, 0.6508687, 0.8060426, 1.116385", \
-                            "0.09060174, 0.09502485, 0.09919155, 0.1130915, 0.125088, 0.1442812, 0.16065, 0.1881151, 0.2286113, 0.2610729, 0.3130271, 0.3868696, 0.4452316, 0.5391156, 0.6941592, 0.8492606, 1.159578", \
-                            "0.1075501, 0.1125651, 0.1173004, 0.1331625, 0.1469131, 0.1690255, 0.1879905, 0.2199931, 0.2675249, 0.3057859, 0.3671741, 0.4542711, 0.5228573, 0.6323857, 0.7940506, 0.9489893, 1.259223", \
-                            "0.1235659, 0.129079, 0.1342954, 0.1518202, 0.1670634, 0.1916729, 0.2128576, 0.2487704, 0.3024215, 0.3458333, 0.4156503, 0.5148162, 0.5927343, 0.7166987, 0.8940181, 1.048893, 1.358953", \
-                            "0.138952, 0.1448956, 0.1505266, 0.1695015, 0.1860592, 0.2128671, 0.2360136, 0.2753856, 0.334496, 0.3825264, 0.460031, 0.5702831, 0.6568862, 0.7943541, 0.9899018, 1.148899, 1.458694", \
-                            "0.1538842, 0.1602026, 0.1662018, 0.1864689, 0.2042022, 0.2329867, 0.2578971, 0.3003849, 0.3644428, 0.4166861, 0.5012671, 0.621868, 0.7165806, 0.8667466, 1.07963, 1.248914, 1.558611");
+                    values ("0.01107266, 0.01160995, 0.01213925, 0.01405658, 0.01589127, 0.01917832, 0.02234575, 0.02850618, 0.03979707, 0.05097152, 0.07320766, 0.114735, 0.1562168, 0.2391422, 0.3944222, 0.5496897, 0.8602133", \
+                            "0.01653229, 0.01724993, 0.01791971, 0.01999104, 0.02171214, 0.02490064, 0.02804381, 0.0342244, 0.04558278, 0.05680786, 0.07911667, 0.1207082, 0.1622203, 0.2451763, 0.4004791, 0.5557567, 0.8662889", \
+                            "0.02454306, 0.02568073, 0.02673895, 0.03019513, 0.03310919, 0.03769581, 0.04157622, 0.04798602, 0.05928984, 0.0705315, 0.09288302, 0.1345374, 0.1760999, 0.2591048, 0.4144516, 0.569749, 0.8803003", \
+                            "0.02817274, 0.02951696, 0.03076786, 0.03484581, 0.03827653, 0.04365856, 0.04819225, 0.05578287, 0.06731957, 0.07853575, 0.1008844, 0.1425562, 0.1841166, 0.2671418, 0.4225107, 0.5778153, 0.8883763", \
+                            "0.03139141, 0.03292423, 0.03435006, 0.03899847, 0.04290461, 0.04902241, 0.054162, 0.06273154, 0.07540921, 0.08658901, 0.1089184, 0.1505943, 0.1921505, 0.2751893, 0.4305722, 0.5858864, 0.8964524", \
+                            "0.03701716, 0.03888404, 0.04062082, 0.04629168, 0.05105584, 0.05850971, 0.06475118, 0.07511445, 0.09039591, 0.1028003, 0.1250646, 0.1667126, 0.2082802, 0.2912989, 0.4467072, 0.6020346, 0.9126121", \
+                            "0.04264505, 0.04484037, 0.04688687, 0.05358202, 0.05921866, 0.06803922, 0.07542378, 0.08764838, 0.1055828, 0.1200595, 0.1437671, 0.1853562, 0.2269143, 0.3099414, 0.4653133, 0.6206548, 0.931245", \
+                            "0.04769566, 0.05017596, 0.05249142, 0.06008569, 0.06649937, 0.07654977, 0.08496749, 0.09889727, 0.119271, 0.1356501, 0.1622258, 0.2040622, 0.2455878, 0.3286141, 0.4839479, 0.6392907, 0.9498811", \
+                            "0.05673392, 0.05969085, 0.06245927, 0.07158425, 0.0793344, 0.09153428, 0.1017838, 0.1187629, 0.1435454, 0.1633806, 0.1953466, 0.241585, 0.2830375, 0.3659925, 0.5213248, 0.6765891, 0.9871864", \
+                            "0.06607501, 0.06948139, 0.07267824, 0.08326137, 0.09229966, 0.1066077, 0.1186738, 0.1387244, 0.1680258, 0.1914332, 0.2290084, 0.2829074, 0.3263356, 0.4091752, 0.564464, 0.7196975, 1.03021", \
+                            "0.07469692, 0.07848619, 0.08204586, 0.09387424, 0.1040159, 0.1201437, 0.1338039, 0.1565727, 0.1899376, 0.2166028, 0.2593138, 0.3203015, 0.3688648, 0.4524503, 0.6076306, 0.7628681, 1.073236", \
+                            "0.0828295, 0.086953, 0.09083224, 0.1037534, 0.11487, 0.1326098, 0.1476901, 0.1729127, 0.2099882, 0.2396594, 0.28714, 0.354743, 0.4083333, 0.4957895, 0.6508675, 0.8060446, 1.116392", \
+                            "0.09060174, 0.09502485, 0.09919155, 0.1130915, 0.125088, 0.1442812, 0.16065, 0.1881151, 0.2286113, 0.2610729, 0.3130271, 0.3868596, 0.4452287, 0.5391175, 0.6941582, 0.8492607, 1.159549", \
+                            "0.1075501, 0.1125651, 0.1173004, 0.1331625, 0.1469131, 0.1690255, 0.1879905, 0.2199931, 0.2675249, 0.3057859, 0.3671764, 0.454284, 0.5228436, 0.6323927, 0.794051, 0.9489893, 1.259225", \
+                            "0.1235659, 0.1290794, 0.1342954, 0.1518202, 0.1670634, 0.1916729, 0.2128576, 0.2487704, 0.3024215, 0.3458333, 0.4156607, 0.5148015, 0.5927296, 0.7166894, 0.8940235, 1.048893, 1.358954", \
+                            "0.138952, 0.1448956, 0.1505266, 0.1695015, 0.1860592, 0.2128671, 0.2360136, 0.2753856, 0.334496, 0.3825264, 0.4600273, 0.5702935, 0.6568799, 0.7943296, 0.9899233, 1.148899, 1.458748", \
+                            "0.1538842, 0.1602027, 0.1662018, 0.1864689, 0.2042022, 0.2329867, 0.2578971, 0.3003849, 0.3644428, 0.4166772, 0.5012531, 0.6218626, 0.7165962, 0.8667698, 1.079625, 1.248913, 1.558612");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0704681, 0.0878034, 0.122474, 0.162433, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.863057, 1.07537, 1.28768, 1.5");
@@ -143,22 +143,22 @@ library ("ebbcurrent_sample__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0704681, 0.0878034, 0.122474, 0.162433, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.863057, 1.07537, 1.28768, 1.5");
                     index_2 ("0.0005, 0.00118649, 0.00187299, 0.00444459, 0.00701619, 0.0118327, 0.0166493, 0.0262825, 0.0443253, 0.0623681, 0.0984538, 0.166042, 0.23363, 0.368806, 0.621989, 0.875173, 1.38154");
                     values ("0.004964015, 0.005563817, 0.006164296, 0.008417838, 0.01067262, 0.01489207, 0.01911203, 0.0275402, 0.04331619, 0.05909066, 0.09063493, 0.1497126, 0.2087878, 0.3269356, 0.5482235, 0.7695122, 1.212088", \
-                            "0.007436789, 0.007717836, 0.008050319, 0.009576018, 0.0113522, 0.01504207, 0.01911249, 0.02754303, 0.04332395, 0.05910337, 0.09064317, 0.1497169, 0.2087904, 0.3269371, 0.5482246, 0.7695138, 1.212088", \
-                            "0.01211047, 0.01281327, 0.01347302, 0.01571276, 0.01769381, 0.02045716, 0.02327798, 0.02986608, 0.04389574, 0.05910268, 0.09065095, 0.1497171, 0.2087954, 0.3269472, 0.5482277, 0.7695154, 1.212092", \
-                            "0.01447125, 0.01525694, 0.01600526, 0.0184952, 0.02067814, 0.02426064, 0.02713048, 0.03284322, 0.04567466, 0.05993931, 0.09065057, 0.1497445, 0.2087977, 0.3269571, 0.5482292, 0.7695202, 1.212091", \
-                            "0.01670121, 0.01759012, 0.01842512, 0.02117434, 0.02355851, 0.02743682, 0.0308577, 0.0364489, 0.04818271, 0.06160167, 0.09097546, 0.149753, 0.2087993, 0.3269658, 0.5482438, 0.7695213, 1.212097", \
-                            "0.02081436, 0.02189252, 0.02290277, 0.02619124, 0.02898666, 0.03345776, 0.03732415, 0.04407103, 0.05464154, 0.06653023, 0.0935294, 0.1497577, 0.2088253, 0.3269746, 0.5482654, 0.7695181, 1.212102", \
+                            "0.007436789, 0.007717836, 0.008050319, 0.009575376, 0.0113522, 0.01504207, 0.01911249, 0.02754303, 0.04332395, 0.05910337, 0.09064317, 0.1497169, 0.2087904, 0.3269371, 0.5482246, 0.7695138, 1.212088", \
+                            "0.01211047, 0.01281327, 0.01347302, 0.01571276, 0.01769381, 0.02045716, 0.02327798, 0.02986608, 0.04389574, 0.0591028, 0.09065095, 0.1497171, 0.2087954, 0.3269472, 0.5482277, 0.7695154, 1.212092", \
+                            "0.01446591, 0.01525694, 0.01600526, 0.0184952, 0.02067671, 0.02426064, 0.02713048, 0.03284322, 0.04567466, 0.05994844, 0.09065057, 0.1497445, 0.2087977, 0.3269571, 0.5482292, 0.7695202, 1.212091", \
+                            "0.01670121, 0.01759012, 0.01842472, 0.02117434, 0.02355851, 0.02743682, 0.0308577, 0.0364489, 0.04818271, 0.06159895, 0.09097546, 0.149753, 0.2087993, 0.3269658, 0.5482438, 0.7695213, 1.212097", \
+                            "0.02081436, 0.02189252, 0.02290194, 0.02619124, 0.02898666, 0.03345776, 0.03732415, 0.04407103, 0.05464154, 0.06653023, 0.0935294, 0.1497577, 0.2088253, 0.3269746, 0.5482654, 0.7695181, 1.212102", \
                             "0.02507756, 0.02636464, 0.02755787, 0.03145644, 0.03472767, 0.03988315, 0.04428861, 0.05182446, 0.06360824, 0.07399345, 0.09855626, 0.151474, 0.2088331, 0.3269774, 0.5482853, 0.7695596, 1.212115", \
-                            "0.02895815, 0.03043852, 0.03181215, 0.03627821, 0.0400101, 0.04585616, 0.05077142, 0.05911241, 0.07193062, 0.08272271, 0.1051075, 0.1549544, 0.2100172, 0.3270249, 0.5483463, 0.7695495, 1.212131", \
-                            "0.03596201, 0.03776459, 0.039452, 0.04495298, 0.04955738, 0.05670057, 0.06266074, 0.07255664, 0.08740196, 0.09985436, 0.1212044, 0.1654807, 0.2163082, 0.3276306, 0.5483789, 0.7696615, 1.212195", \
-                            "0.04322831, 0.04534093, 0.04732124, 0.0538351, 0.05933182, 0.06786972, 0.07495418, 0.08658976, 0.1037591, 0.1178417, 0.1416082, 0.1818322, 0.228207, 0.332775, 0.5483548, 0.7696923, 1.212249", \
-                            "0.04995761, 0.05232409, 0.05454748, 0.06193437, 0.06820617, 0.07800625, 0.08614689, 0.09949062, 0.118859, 0.1345888, 0.1606848, 0.2009762, 0.2435403, 0.3418366, 0.5492296, 0.7697283, 1.212316", \
-                            "0.05633012, 0.05890864, 0.06134535, 0.06948989, 0.07644049, 0.08738467, 0.09651117, 0.1114473, 0.1330261, 0.1503126, 0.1786719, 0.2216933, 0.2613002, 0.3537684, 0.5534148, 0.7696859, 1.212235", \
-                            "0.06245098, 0.06521757, 0.06783487, 0.0766382, 0.08421222, 0.09618532, 0.1062045, 0.1226603, 0.1463376, 0.1651974, 0.1958356, 0.2415731, 0.2808191, 0.3680539, 0.5602799, 0.7709975, 1.212297", \
-                            "0.07589765, 0.07901232, 0.08198717, 0.09206086, 0.100841, 0.1148768, 0.126755, 0.1463899, 0.1746632, 0.1969667, 0.2326681, 0.2847296, 0.3279195, 0.4074126, 0.5836564, 0.7824556, 1.212389", \
-                            "0.08875857, 0.09213635, 0.09537661, 0.1064778, 0.1162518, 0.1320297, 0.145492, 0.1679153, 0.2003915, 0.2259674, 0.2665623, 0.3246982, 0.3721772, 0.4528251, 0.6152225, 0.8028277, 1.216111", \
-                            "0.1012467, 0.104839, 0.1083007, 0.1202478, 0.1308568, 0.1481234, 0.1629695, 0.1878676, 0.2242038, 0.2528767, 0.2981357, 0.3623054, 0.4139916, 0.5003168, 0.6528223, 0.8300598, 1.227463", \
-                            "0.1134895, 0.1172424, 0.1208855, 0.1335427, 0.1448686, 0.163453, 0.1795133, 0.2066355, 0.2465326, 0.2780714, 0.3278768, 0.397931, 0.4535996, 0.545885, 0.6947449, 0.8624831, 1.244871");
+                            "0.02895815, 0.03043852, 0.0318101, 0.03627821, 0.0400101, 0.04584809, 0.05077142, 0.05911241, 0.07193062, 0.08272271, 0.1051075, 0.1549544, 0.2100172, 0.3270258, 0.5483463, 0.7695495, 1.212131", \
+                            "0.03596201, 0.03776459, 0.039452, 0.04495298, 0.04955738, 0.05670057, 0.06266074, 0.07255664, 0.08740196, 0.09985436, 0.1212045, 0.1654807, 0.2163082, 0.3276197, 0.5483789, 0.7696615, 1.212195", \
+                            "0.04322831, 0.04534093, 0.04732124, 0.0538351, 0.05933182, 0.06786972, 0.07495418, 0.08658976, 0.1037591, 0.1178417, 0.1416082, 0.1818322, 0.2282041, 0.3327703, 0.5483549, 0.7696923, 1.212249", \
+                            "0.04995761, 0.05232409, 0.05455311, 0.06193437, 0.06820617, 0.07800625, 0.08614689, 0.09947731, 0.118859, 0.1345888, 0.1606848, 0.2009762, 0.2435271, 0.3417899, 0.5492915, 0.7697283, 1.212316", \
+                            "0.05633012, 0.05890864, 0.06134535, 0.06948989, 0.07644049, 0.08738467, 0.09651117, 0.1114473, 0.1330261, 0.1503126, 0.1786719, 0.2216667, 0.2612897, 0.3537585, 0.5534921, 0.7696148, 1.212235", \
+                            "0.06245098, 0.06521757, 0.06783487, 0.0766382, 0.08421222, 0.09618532, 0.1062045, 0.1226603, 0.1463376, 0.1651974, 0.1958356, 0.2416161, 0.2807817, 0.3680561, 0.5602981, 0.7709968, 1.212221", \
+                            "0.07589765, 0.07901232, 0.08198717, 0.09206086, 0.100841, 0.1148768, 0.126755, 0.1463899, 0.1746632, 0.1969667, 0.2326724, 0.2846987, 0.327921, 0.4073973, 0.5837619, 0.7824561, 1.212389", \
+                            "0.08875857, 0.09214149, 0.09537661, 0.1064778, 0.1162518, 0.1320297, 0.145492, 0.1679153, 0.2003915, 0.2259674, 0.2665229, 0.3247336, 0.3721982, 0.4528158, 0.6153069, 0.8028249, 1.216372", \
+                            "0.1012467, 0.104839, 0.1083007, 0.1202478, 0.1308568, 0.1481234, 0.1629695, 0.1878676, 0.2242038, 0.2528767, 0.2981437, 0.362315, 0.4139988, 0.5003883, 0.6527664, 0.8300614, 1.227494", \
+                            "0.1134895, 0.1172409, 0.1208855, 0.1335427, 0.1448686, 0.163453, 0.1795133, 0.2066355, 0.2465326, 0.278094, 0.3278704, 0.3979301, 0.4536059, 0.5457733, 0.6947256, 0.8624304, 1.244663");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0704681, 0.0878034, 0.122474, 0.162433, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.863057, 1.07537, 1.28768, 1.5");

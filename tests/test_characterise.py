@@ -225,26 +225,28 @@ def test_split_by_quarter():
 #  Measurement on made-up waveforms
 # ------------------------------------------------------------------------------
 
-def _item(ramp=30e-12, width=470e-12):
-    return Stimulus(slew=0.6 * ramp, load=1e-15, ramp=ramp, width=width, tmax=1e-12)
+def _item(ramp=30e-12, hold=470e-12):
+    return Stimulus(slew=0.6 * ramp, load=1e-15, ramp=ramp, hold=hold, tmax=1e-12)
 
 
-def _plot(item, delay=20e-12, output_ramp=40e-12, settle=True):
-    """An inverter: input ramps up then down, output follows inverted after a delay."""
+def _plots(item, delay=20e-12, output_ramp=40e-12, settle=True):
+    """An inverter's two transients: the input rising from 0 V, and falling from VDD."""
     time = np.linspace(0.0, item.stop, 20001)
-    rise, fall = item.rise_start, item.fall_start
-    v_in = VDD * (np.clip((time - rise) / item.ramp, 0, 1) - np.clip((time - fall) / item.ramp, 0, 1))
-    in_cross = (rise + item.ramp / 2, fall + item.ramp / 2)
-    out_down = np.clip((time - (in_cross[0] + delay - output_ramp / 2)) / output_ramp, 0, 1)
-    out_up = np.clip((time - (in_cross[1] + delay - output_ramp / 2)) / output_ramp, 0, 1)
-    v_out = VDD * (1 - out_down + out_up) if settle else VDD * (1 - 0.9 * out_down)
-    i_in = np.gradient(v_in, time) * 2e-15
-    return {"time": time, "v(a)": v_in, "i(vq_a)": i_in, "v(y)": v_out, "i(vo_y)": np.zeros_like(time)}
+    share = np.clip((time - item.start) / item.ramp, 0, 1)
+    middle = item.start + item.ramp / 2 + delay
+    moved = np.clip((time - (middle - output_ramp / 2)) / output_ramp, 0, 1)
+    if not settle:
+        moved = 0.9 * moved
+    plots = []
+    for v_in, v_out in ((VDD * share, VDD * (1 - moved)), (VDD * (1 - share), VDD * moved)):
+        plots.append({"time": time, "v(a)": v_in, "i(vq_a)": np.gradient(v_in, time) * 2e-15,
+                      "v(y)": v_out, "i(vo_y)": np.zeros_like(time)})
+    return plots
 
 
 def test_measure_delay_transition_and_charge():
     item = _item()
-    rise, fall = characterise.measure(_plot(item), INVERTING, item, VDD, KIT_THRESHOLDS, "made-up")
+    rise, fall = characterise.measure(_plots(item), INVERTING, item, VDD, KIT_THRESHOLDS, "made-up")
     for edge in (rise, fall):
         assert edge.delay == pytest.approx(20e-12, abs=0.05e-12)
         assert edge.transition == pytest.approx(0.6 * 40e-12, abs=0.05e-12)
@@ -257,27 +259,34 @@ def test_measure_delay_transition_and_charge():
 def test_measure_derate():
     item = _item()
     derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 0.5)
-    edge = characterise.measure(_plot(item), INVERTING, item, VDD, derated, "made-up")[0]
+    edge = characterise.measure(_plots(item), INVERTING, item, VDD, derated, "made-up")[0]
     assert edge.transition == pytest.approx(2 * 0.6 * 40e-12, abs=0.1e-12)
 
 
 def test_measure_unsettled_output():
     item = _item()
     with pytest.raises(NotSettled, match="ends at"):
-        characterise.measure(_plot(item, settle=False), INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+        characterise.measure(_plots(item, settle=False), INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+
+
+def test_measure_wrong_starting_rail():
+    item = _item()
+    rising, falling = _plots(item)
+    with pytest.raises(CharacteriseError, match="starts at"):
+        characterise.measure([falling, falling], INVERTING, item, VDD, KIT_THRESHOLDS, "x")
 
 
 def test_measure_missing_waveform_and_short_run():
     item = _item()
-    plot = _plot(item)
-    del plot["i(vq_a)"]
+    plots = _plots(item)
+    del plots[0]["i(vq_a)"]
     with pytest.raises(CharacteriseError, match="missing"):
-        characterise.measure(plot, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
-    plot = _plot(item)
-    cut = plot["time"] < item.stop / 2
+        characterise.measure(plots, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+    plots = _plots(item)
+    cut = plots[1]["time"] < item.stop / 2
+    plots[1] = {name: values[cut] for name, values in plots[1].items()}
     with pytest.raises(CharacteriseError, match="ends at"):
-        characterise.measure({name: values[cut] for name, values in plot.items()}, INVERTING, item,
-                             VDD, KIT_THRESHOLDS, "x")
+        characterise.measure(plots, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
 
 
 def test_step_too_coarse_both_orders():
@@ -286,7 +295,7 @@ def test_step_too_coarse_both_orders():
     slow = SimpleNamespace(transition=100e-12)
     for edges in ([fast, slow], [slow, fast]):
         assert characterise.step_too_coarse(item, edges) == 10e-12
-    fine = Stimulus(item.slew, item.load, item.ramp, item.width, 0.4e-12)
+    fine = Stimulus(item.slew, item.load, item.ramp, item.hold, 0.4e-12)
     assert characterise.step_too_coarse(fine, [fast, slow]) is None
 
 
@@ -358,14 +367,14 @@ def nor3(tmp_path_factory):
 def test_step_rule_matches_a_quarter_step(nor3, slew, load):
     state = nor3.logic.states[0]
     rule = characterise.stimulus(state, Request(slew, load), nor3.waveform, nor3.drive)
-    quarter = Stimulus(rule.slew, rule.load, rule.ramp, rule.width,
+    quarter = Stimulus(rule.slew, rule.load, rule.ramp, rule.hold,
                        characterise.six_digits(rule.tmax / 4))
     batch = characterise.Batch(nor3.cell, nor3.logic, [(state, [(None, rule), (None, quarter)])])
     [result] = spice.run_jobs([characterise.arcs_job(batch, "tt", nor3.header)], nor3.header,
                               nor3.build)
     plots = spice.read_raw(result.path("arcs.raw"))
-    coarse = characterise.measure(plots[0], state, rule, VDD, KIT_THRESHOLDS, "rule")
-    fine = characterise.measure(plots[1], state, quarter, VDD, KIT_THRESHOLDS, "quarter")
+    coarse = characterise.measure(plots[0:2], state, rule, VDD, KIT_THRESHOLDS, "rule")
+    fine = characterise.measure(plots[2:4], state, quarter, VDD, KIT_THRESHOLDS, "quarter")
     assert characterise.step_too_coarse(rule, coarse) is None
     for one, other in zip(coarse, fine):
         assert one.delay == pytest.approx(other.delay, rel=0.01, abs=0.1e-12)

@@ -1,0 +1,218 @@
+==============================
+ebbcurrent Release 2 datasheet
+==============================
+
+1 Design
+========
+
+Release 2 writes Liberty for the sky130_fd_sc_hd cells at tt (25 C, 1.8 V) from the project's own ngspice runs. Step 2.1, described here, characterises clkinv_8, nand2_1, buf_1 and nor3_1 with their function, arc states, NLDM delay and transition tables and pin capacitance, and writes them to ``build/lib/ebbcurrent__tt_025C_1v80.lib``. The kit's Liberty ``sky130_fd_sc_hd__tt_025C_1v80.lib`` gives the header values (units, thresholds, slew derate, driver waveform) and the first index grids, and the kit's LEF gives the areas. No table value is read from it. CCS output current and receiver capacitance come with step 2.2, the four remaining cells with step 2.3, and mapping and timed paths with step 2.4. Until then they stand in ``signoff/pending``.
+
+The figures of sections 3 and 4 come from ``python -m ebbcurrent lib --corner tt`` (its report is committed as ``reports/library_tt.txt``) with ngspice-45 on the models of ``libs.tech/combined/sky130.lib.spice``. The sign-off figures of sections 5 and 6 come from ``signoff run signoff/ebbcurrent.toml`` on that library, and the kit median of section 6 from ``python -m ebbcurrent median`` on that sign-off run (``reports/kit_median_tt.txt`` and ``reports/kit_median_tt.png``).
+
+2 Cells and arc states
+======================
+
+The function of each cell is taken from one ngspice DC run over every input vector. An output above 90% of VDD reads 1, one below 10% reads 0, and any other level stops the build with the cell, the vector and the voltage. The truth table is reduced with sympy's SOPform. For each input, output and side state of the other inputs in which the output follows the input, one arc state is formed and written as its own timing group, with ``when`` and ``sdf_cond`` naming the side state. The cells of the library and their arc states are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Arc state
+     - Sense
+     - when
+   * - sky130_fd_sc_hd__clkinv_8
+     - Y = !A
+     - A to Y
+     - negative_unate
+     - (none)
+   * - sky130_fd_sc_hd__buf_1
+     - X = A
+     - A to X
+     - positive_unate
+     - (none)
+   * - sky130_fd_sc_hd__nand2_1
+     - Y = !A | !B
+     - A to Y, B to Y
+     - negative_unate
+     - B, A
+   * - sky130_fd_sc_hd__nor3_1
+     - Y = !A&!B&!C
+     - A, B and C to Y
+     - negative_unate
+     - !B&!C, !A&!C, !A&!B
+
+The ``sdf_cond`` of each state names the same levels in SDF form, for example ``B == 1'b1``. The path is built for all eight cells of the release, and a test on truth tables alone holds their count at 40 states.
+
+3 Characterisation and grids
+============================
+
+One deck runs the arc states of a cell over its whole grid and the centres of its grid cells. Each point is two transients, the input rising and the input falling, each from the operating point of its starting vector, so that an internal node starts where a settled cell holds it. The input is the kit's driver waveform, a ramp from rail to rail in slew / 0.6, driven through a 0 V source whose current gives the input charge. The load is a capacitor behind a 0 V source whose current is the current into the load. Delay runs from the input's 50% crossing to the output's 50% crossing, and transition from 20% to 80% over the slew derate of 1.0.
+
+The time step of each transient is at most one twentieth of the shorter of the input ramp and a lower estimate of the output transition, which takes the larger of the output's RC time and half the geometric mean of that time and the ramp. Every measured transition is checked against the step that was used, and a point whose step was coarser than a twentieth of it runs again with a finer step. Each transient ends after the input ramp and five output time constants (from the slowest folded channel path of the device fits). An output that has not settled within 1% of its rail by then runs again with four times the hold. Both repeats are limited to two.
+
+The first grid is the kit's index_1 (seven slews from 0.01 to 1.5 ns) and the kit cell's own index_2 (seven loads up to its max_capacitance). After each pass the table is interpolated bilinearly at every centre, and a grid cell whose centre misses the simulated delay or transition by more than half of max(5%, 2 ps) gets both midpoints added to the indices, three passes at most. The grids after refinement are listed below, with the worst centre of the last pass as a share of the allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - States
+     - Passes
+     - Slews
+     - Loads
+     - Worst centre
+     - Where
+   * - clkinv_8
+     - 1
+     - 3
+     - 17
+     - 17
+     - 0.399
+     - A to Y, input rising, transition 23.82 ps against 23.02 ps
+   * - nand2_1
+     - 2
+     - 3
+     - 13
+     - 17
+     - 0.413
+     - A to Y, input rising, delay 188.40 ps against 192.37 ps
+   * - buf_1
+     - 1
+     - 2
+     - 9
+     - 10
+     - 0.449
+     - A to X, input rising, delay 71.57 ps against 73.22 ps
+   * - nor3_1
+     - 3
+     - 3
+     - 13
+     - 18
+     - 0.365
+     - C to Y, input rising, delay 105.52 ps against 107.48 ps
+
+Every cell met half the allowance within three passes, so ``signoff/excluded.toml`` lists no cell. The kit's 7 by 7 grid is too coarse for bilinear interpolation within 5% or 2 ps at slews of 0.1 to 1.5 ns and loads of 2 to 100 fF, where the delay bends as the output starts to switch during the input ramp.
+
+4 Pin capacitance
+=================
+
+The capacitance of an input pin is the whole charge drawn by its edge over VDD, in the pin's first arc state, at the slowest slew and the grid's middle load. ``rise_capacitance`` and ``fall_capacitance`` are the two edges and ``capacitance`` is their mean. The pins bench compares each with the sum of Cg W of the devices whose gates the pin drives, with Cg per um from the Release 1 fits (1.2554 to 1.2590 fF/um for nfet_01v8 and 1.0029 to 1.0187 fF/um for pfet_01v8_hvt). The values are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Rise (fF)
+     - Fall (fF)
+     - Sum of Cg W (fF)
+     - Ratio
+   * - clkinv_8 A
+     - 17.980
+     - 17.981
+     - 16.253
+     - 1.106
+   * - nand2_1 A
+     - 2.057
+     - 2.057
+     - 1.821
+     - 1.129
+   * - nand2_1 B
+     - 2.022
+     - 1.996
+     - 1.821
+     - 1.103
+   * - buf_1 A
+     - 1.641
+     - 1.641
+     - 1.453
+     - 1.129
+   * - nor3_1 A
+     - 2.021
+     - 2.035
+     - 1.821
+     - 1.114
+   * - nor3_1 B
+     - 2.025
+     - 2.037
+     - 1.821
+     - 1.115
+   * - nor3_1 C
+     - 2.056
+     - 2.056
+     - 1.821
+     - 1.129
+
+The pin draws 10 to 13% more than its gates at Vds = 0, which is the drain coupling of the output swing. Sign-off's arcs check found the written values inside its own ngspice range of charge over swing for every pin (for example 17.96 to 17.98 fF for clkinv_8 A).
+
+5 Sign-off
+==========
+
+Sign-off reads the written library with OpenSTA and Yosys, runs its own ngspice decks on the kit netlists and runs the pins bench. Its results on this library are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+     - Limit
+   * - liberty
+     - 16 of 16 items, no complaint from OpenSTA, Yosys read the file, no sense against the function
+     - pass
+   * - logic
+     - 4 of 4 cells agree with their function in ngspice
+     - pass
+   * - arcs
+     - 63 of 63 items; worst 0.24 of the allowance (nor3_1 A to Y falling, between points at 374.4 ps and 0.7194 fF, 66.82 ps against 67.64 ps)
+     - each table within 5% or 2 ps, on, between and at the bends
+   * - reference
+     - kit median 11.41% over 6092 entries; clkinv_8 is furthest at 16.6%
+     - at most 25%
+   * - rebuilt
+     - the committed clkinv_8 sample equals the fresh build
+     - within 1% or 0.5 ps
+   * - pins.device_ratio_min, pins.device_ratio_max
+     - 1.103, 1.129
+     - 0.7 to 1.43
+
+6 Kit median
+============
+
+The kit's tables come from extracted layouts, while the project simulates the plain kit netlists, so the project's delays and transitions are shorter. The median error per arc class, from sign-off's ``models/reference.tt.csv`` (the project's table at each of its own grid points against the kit's table interpolated there), is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Table
+     - Points
+     - Median signed error (%)
+     - Median absolute error (%)
+   * - unate
+     - cell_rise
+     - 1523
+     - -2.13
+     - 10.16
+   * - unate
+     - cell_fall
+     - 1523
+     - -13.87
+     - 13.87
+   * - unate
+     - rise_transition
+     - 1523
+     - -7.80
+     - 11.78
+   * - unate
+     - fall_transition
+     - 1523
+     - -10.70
+     - 10.70
+
+The histograms are ``reports/kit_median_tt.png``. A few cell_fall points lie far below the kit at slow slews and small loads, where the project's delay turns negative (the output falls past 50% before the input rises past it) and the kit's stays positive. Every arc of this step is unate, and the non-unate class comes with step 2.3.
+
+7 Run cost
+==========
+
+The library build (function decks, the three passes and the writer) took 293 s of wall time on two workers in CI's ``make test`` from an empty cache, and the whole CI run took 967 s on an 8-core machine, of which ``make test`` took 912 s. The library build measured by ``make bench`` is listed below.
