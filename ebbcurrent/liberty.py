@@ -253,18 +253,14 @@ def _header(text, header, corner, name):
     text.line()
 
     # templates and the driver waveform
-    text.open(f'lu_table_template ("{DELAY_TEMPLATE}")')
-    text.attribute("variable_1", "input_net_transition")
-    text.attribute("variable_2", "total_output_net_capacitance")
-    text.line('index_1 ("1, 2");')
-    text.line('index_2 ("1, 2");')
-    text.close()
-    text.open(f'lu_table_template ("{WAVEFORM_TEMPLATE}")')
-    text.attribute("variable_1", "input_net_transition")
-    text.attribute("variable_2", "normalized_voltage")
-    text.line('index_1 ("1, 2");')
-    text.line('index_2 ("1, 2");')
-    text.close()
+    for template, second in ((DELAY_TEMPLATE, "total_output_net_capacitance"),
+                             (WAVEFORM_TEMPLATE, "normalized_voltage")):
+        text.open(f'lu_table_template ("{template}")')
+        text.attribute("variable_1", "input_net_transition")
+        text.attribute("variable_2", second)
+        text.line('index_1 ("1, 2");')
+        text.line('index_2 ("1, 2");')
+        text.close()
     waveform = header.driver_waveform
     text.open(f'normalized_driver_waveform ("{WAVEFORM_TEMPLATE}")')
     text.attribute("driver_waveform_name", waveform.name, quoted=True)

@@ -3,13 +3,13 @@
 # ==============================================================================
 
 import os
-from dataclasses import dataclass
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from ebbcurrent import cells, characterise, devices, fits, kitlib, netlist, spice, verify
+from ebbcurrent.cells import ArcState
 from ebbcurrent.characterise import (CharacteriseError, Grid, NotSettled, Request, Stimulus,
                                      Thresholds)
 
@@ -17,20 +17,7 @@ VDD = 1.8
 KIT_THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
 
 
-@dataclass(frozen=True)
-class State:
-    cell: str
-    pin: str
-    output: str
-    side: tuple
-    sense: str
-
-    @property
-    def label(self):
-        return f"{self.pin}_to_{self.output}" + "".join(f"_{n}{v}" for n, v in self.side)
-
-
-INVERTING = State("inv", "A", "Y", (), "negative_unate")
+INVERTING = ArcState("inv", "A", "Y", (), "negative_unate")
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +199,7 @@ def test_dispatch_longest_first(counts, order):
 
 
 def test_split_by_quarter():
-    states = [State("c", pin, "Y", (), "negative_unate") for pin in "ABC"]
+    states = [ArcState("c", pin, "Y", (), "negative_unate") for pin in "ABC"]
     pairs = [[object()] * 85 for _ in states]
     total = 85 * 3 + 85          # a stage with another cell of one state
     batches = characterise.split_batches(None, None, list(zip(states, pairs)), total)
@@ -269,6 +256,21 @@ def test_measure_unsettled_output():
         characterise.measure(_plots(item, settle=False), INVERTING, item, VDD, KIT_THRESHOLDS, "x")
 
 
+@pytest.mark.parametrize("share, settled", [(0.0095, True), (0.0105, False)])
+def test_measure_settle_limit(share, settled):
+    item = _item()
+    plots = _plots(item)
+    for plot in plots:
+        final = plot["v(y)"][-1]
+        plot["v(y)"] = plot["v(y)"] + (share * VDD if final < VDD / 2 else -share * VDD) * (
+            plot["time"] > item.start + item.hold / 2)
+    if settled:
+        characterise.measure(plots, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+    else:
+        with pytest.raises(NotSettled):
+            characterise.measure(plots, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+
+
 def test_measure_wrong_starting_rail():
     item = _item()
     rising, falling = _plots(item)
@@ -287,6 +289,14 @@ def test_measure_missing_waveform_and_short_run():
     plots[1] = {name: values[cut] for name, values in plots[1].items()}
     with pytest.raises(CharacteriseError, match="ends at"):
         characterise.measure(plots, INVERTING, item, VDD, KIT_THRESHOLDS, "x")
+
+
+@pytest.mark.parametrize("share, coarse", [(1.001, False), (0.999, True)])
+def test_step_just_past_a_twentieth(share, coarse):
+    item = _item(ramp=1e-9)
+    fastest = 20 * item.tmax * share
+    edges = [SimpleNamespace(transition=fastest), SimpleNamespace(transition=2 * fastest)]
+    assert (characterise.step_too_coarse(item, edges) is not None) == coarse
 
 
 def test_step_too_coarse_both_orders():
