@@ -215,4 +215,55 @@ The histograms are ``reports/kit_median_tt.png``. A few cell_fall points lie far
 7 Run cost
 ==========
 
-The library build (function decks, the three passes and the writer) took 293 s of wall time on two workers in CI's ``make test`` from an empty cache, and the whole CI run took 967 s on an 8-core machine, of which ``make test`` took 912 s. The library build measured by ``make bench`` is listed below.
+The cost of the main job, measured by ``make bench`` from an empty and from a full cache, is listed below for the device stage, the library build (function decks, the three passes and the writer) and the whole job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cache
+     - Part
+     - Decks
+     - Model loads
+     - Data points
+     - Wall (s)
+     - ngspice analysis (s)
+     - Wall over ideal
+     - Peak memory (MB)
+   * - cold
+     - device stage
+     - 7
+     - 7
+     - 575267
+     - 34.2
+     - 9.9
+     - 6.90
+     - 970
+   * - cold
+     - library build
+     - 26
+     - 26
+     - 6936590
+     - 281.7
+     - 314.9
+     - 1.79
+     - 970
+   * - cold
+     - main job
+     - 46
+     - 46
+     - 7937055
+     - 517.4
+     - 510.4
+     - 2.03
+     - 970
+   * - warm
+     - library build
+     - 26
+     - 0
+     - 0
+     - 13.8
+     - 0
+     - n/a
+     - 466
+
+The ideal is the sum of ngspice's analysis times over two workers, and the peak is the resident memory of the whole process tree. The library build's ratio of 1.79 misses the target of 1.5. About 5 s of model loading falls on each of its 26 decks (four of them the function decks, which simulate almost nothing), and each refinement pass waits for its slowest deck before the next pass can start, so a worker idles at the end of every pass. The miss stands in ``signoff/pending``. The written Liberty is 101.0 kB. These figures were measured on an 8-core machine by ``make bench``.
