@@ -33,7 +33,7 @@ The findings of the review of the plan are listed below, numbered as in that rev
      - Sign-off plants a patch in a copy that keeps the Liberty already built
      - serious
      - Each writer fault names build = "make lib"
-     - ``plan:fault:ccs_sign_flipped``, ``plan:fault:receiver_halves_exchanged``
+     - ``[[fault]] ccs_sign_flipped`` (fails ``spec:ccs_rebuilt_worst_of_bound``) and ``[[fault]] receiver_halves_exchanged`` (fails ``spec:receiver_large_pins_worst_ff``), each with build = "make lib"
    * - 3
      - The n and p swap fault crashed
      - A swapped lookup asks for tables that do not exist
@@ -178,8 +178,8 @@ The four cases were read from the plan and the specification. Each is entered be
      - Rows for extracted netlists (kit median at most 10%), ss and ff corners, ECSM playback (at most 1 of max(5%, 2 ps)), SPEF read-back, wire estimates and timed paths with wires (at most 10%) stand in ``signoff/pending``. ECSM playback and timed paths with wires are accuracy gates, so their figures are in the gate rule of ``make test``.
    * - 2
      - A CCS waveform that never crosses its threshold can pass
-     - not built yet
-     - A missing crossing gets a ratio of 1000 whatever the sign or size of the simulated delay, tested at 1.5 ps and -30 ps (``plan:ccs:rebuild``). The reviewer's reasoning agrees that the old rule passes the 1.5 ps case at 0.75.
+     - built
+     - A missing crossing gets a ratio of 1000 whatever the sign or size of the simulated delay (``tests/test_ccs.py::test_never_crossing_scores_1000`` at 1.5 ps and -30 ps). The reviewer's reasoning agrees that the old rule passes the 1.5 ps case at 0.75.
    * - 3
      - Timed paths compare OpenSTA's worst state with an arbitrary state
      - not built yet
@@ -280,7 +280,7 @@ The reviewer also measured that the DC half-step error in the margin band is abo
 7 Review of the Release 2 plan
 ==============================
 
-The Release 2 part of the plan was reviewed once before its design work, by a reviewer who was given only the requirements, the plan and sign-off's manual. The findings, numbered as in that review, and the test or run that covers each are listed below. Step 2.1 builds the NLDM path; the CCS rebuild, the charge reference and the receiver rows come with step 2.2, and mapping with step 2.4, so their covering parts are named by the row of ``signoff/pending`` that holds them until then.
+The Release 2 part of the plan was reviewed once before its design work, by a reviewer who was given only the requirements, the plan and sign-off's manual. The findings, numbered as in that review, and the test or run that covers each are listed below. Steps 2.1 and 2.2 build the NLDM and CCS paths. Mapping comes with step 2.4, so findings 14 and 17 are covered there, and until then the row of ``signoff/pending`` that holds them is named.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ The Release 2 part of the plan was reviewed once before its design work, by a re
      - clkinv_8, A rising, slew 1.075 ns and 1.19 fF: direct 3.00 ps, rebuild -17.75 ps
      - serious
      - Time per volt and the start time are interpolated, the current into the target load is C over that, and a rebuild miss also triggers refinement
-     - step 2.2 (``plan:ccs:rebuild``): the ccs bench's gate row and a test that repeats the clkinv_8 case from committed vectors
+     - ``spec:ccs_rebuilt_worst_of_bound`` (the ccs bench at every centre of every arc state and both edges, 0.433 of the bound); ``tests/test_ccs.py::test_time_per_volt_passes_between_the_slowest_slews`` and ``::test_current_at_fixed_voltage_fails_the_same_point`` on vectors committed in ``tests/cases/ccs_clkinv8.json`` (rebuild 1.33 ps against 3.04 ps direct, 0.85 of the bound; current at a fixed voltage -15.39 ps, 9.2 of it); ``::test_never_crossing_scores_1000``; ``::test_rebuild_at_each_index_point_returns_its_run``; the rebuild at each centre also enters refinement (``characterise.centre_misses``)
    * - 14
      - Yosys could not map with the eight planned cells
      - ABC's genlib reader cannot detect the buffer gate, and the default script warns that the network is combinational
@@ -315,7 +315,7 @@ The Release 2 part of the plan was reviewed once before its design work, by a re
      - Ten points spaced evenly in voltage integrate to +3.7% against the spanned swing
      - moderate
      - One reference, C_index (V_last - V_first) with its sign; both receiver rows are gates in the gate rule of ``make test``
-     - step 2.2 (``plan:ccs:charge``, ``plan:receiver:bench``)
+     - ``spec:ccs_charge_worst_pct`` (0.9998% against 2%) and ``tests/test_ccs.py::test_vector_charge`` (a factor of 2 and a flipped sign give 100% and 200%); vector points placed by ``characterise.ccs_vector``; ``spec:receiver_small_pins_worst_ff`` and ``spec:receiver_large_pins_worst_ff`` in the gate rule (``tests/test_pending.py::test_report_open_receiver_and_rebuild_rows_are_found``)
    * - 17
      - Excluding a cell broke mapping and timed paths
      - With fa_1 excluded Yosys stops on the designs that instantiate it; with clkinv_8 excluded ABC fails

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fits, liberty, netlist, spice, studies, verify
+from . import ccs, cells, characterise, fits, kitlib, liberty, netlist, spice, studies, verify
 from .stages import (Checks, load_tables, print_checks, print_studies, run_checks,
                      run_studies)
 
@@ -119,5 +119,181 @@ def bench_pins(lib):
     return 0
 
 
+# ------------------------------------------------------------------------------
+#  CCS and receiver capacitance against direct runs
+# ------------------------------------------------------------------------------
+
+def _direct_plans(lib):
+    """Plans of the written cells on their written grids, under sign-off's header."""
+    if not lib:
+        raise SystemExit("bench: needs --lib, the Liberty to read")
+    kinds, corner_name, header, cells_found = _bench_environment()
+    build = spice.build_folder()
+    written = liberty.read_library(lib)
+    lib_header = kitlib.read_header(lib)
+    thresholds = characterise.Thresholds.from_header(lib_header)
+    vdd = spice.corner(corner_name).vdd
+    loaded = load_tables(kinds, corner_name, build)
+    fits_by_key = {kind.key: fits.fit_device(kind.key, loaded[kind.key], verify.STEP_LOAD)
+                   for kind in kinds}
+
+    names = sorted({timing.cell for timing in written.timings})
+    missing = [name for name in names if name not in cells_found]
+    if missing:
+        raise SystemExit(f"bench: {', '.join(missing)} not in SIGNOFF_NETLIST")
+    logic = cells.characterise_logic([cells_found[name] for name in names], corner_name, header,
+                                     build)
+    plans, states = {}, {}
+    for name in names:
+        timings = [timing for timing in written.timings if timing.cell == name]
+        for state in logic[name].states:
+            match = [timing for timing in timings if (timing.pin, timing.output, timing.when,
+                                                      timing.sense) ==
+                     (state.pin, state.output, state.when, state.sense)]
+            if len(match) != 1:
+                raise SystemExit(f"bench: {name} {state.label} has {len(match)} timing groups "
+                                 "in the Liberty, one expected")
+            states[(name, state.label)] = match[0]
+        first = timings[0]
+        if any((timing.slews, timing.loads) != (first.slews, first.loads) for timing in timings):
+            raise SystemExit(f"bench: the timing groups of {name} differ in their indices")
+        plans[name] = characterise.CellPlan(
+            cells_found[name], logic[name], characterise.drive(cells_found[name], fits_by_key),
+            characterise.Grid.rounded(first.slews, first.loads), thresholds=thresholds, vdd=vdd)
+    run = (corner_name, header, lib_header.driver_waveform, thresholds, build)
+    return written, plans, states, run, lib_header.units
+
+
+OPENSTA_CELL = "sky130_fd_sc_hd__clkinv_8"
+
+
+def bench_ccs(lib):
+    """CCS rebuild at every centre of every grid against direct runs, and each vector's charge."""
+    written, plans, states, run, units = _direct_plans(lib)
+    vdd = spice.corner(run[0]).vdd
+
+    # charge that each vector spans
+    charges = []
+    for timing in written.timings:
+        for edge, vectors in timing.vectors.items():
+            for (i, j), vector in vectors.items():
+                charges.append((ccs.vector_charge_pct(vector, edge == "rise", vdd), timing, edge,
+                                i, j))
+    if not charges:
+        raise SystemExit("bench: the Liberty holds no output current vector")
+
+    # direct runs at the centres
+    todo = []
+    for plan in plans.values():
+        centres = [point for _, point in plan.grid.centres()]
+        for state in plan.logic.states:
+            todo.append((plan, state, [characterise.Request(*point) for point in centres]))
+    characterise.run_requests(todo, list(plans.values()), *run)
+
+    # rebuild from the written vectors
+    compared = []
+    for plan in plans.values():
+        for state in plan.logic.states:
+            timing = states[(plan.cell.name, state.label)]
+            grid = plan.grid
+            for input_edge in ("rise", "fall"):
+                for _, (slew, load) in grid.centres():
+                    direct = plan.results[(state.label, input_edge, slew, load)]
+                    rising = direct.output_edge == "rise"
+                    if direct.output_edge not in timing.vectors:
+                        raise SystemExit(f"bench: {plan.cell.name} {state.label} has no "
+                                         f"output_current_{direct.output_edge}")
+                    corners, weights = ccs.bilinear_weights(grid.slews, grid.loads, slew, load)
+                    rebuilt = ccs.rebuild([timing.vectors[direct.output_edge][corner]
+                                           for corner in corners], weights, rising, vdd,
+                                          characterise.output_shares(plan.thresholds, rising),
+                                          plan.thresholds.derate)
+                    for what, value, simulated in (("delay", rebuilt.delay, direct.delay),
+                                                   ("transition", rebuilt.transition,
+                                                    direct.transition)):
+                        compared.append((verify.rebuild_ratio(value, simulated), plan.cell.name,
+                                         state.label, input_edge, what, slew, load, value,
+                                         simulated))
+
+    # OpenSTA's ccs_ceff delays at the centres of clkinv_8
+    opensta = []
+    if OPENSTA_CELL in plans:
+        plan = plans[OPENSTA_CELL]
+        state = plan.logic.states[0]
+        centres = [point for _, point in plan.grid.centres()]
+        arrivals = verify.opensta_ceff(lib, OPENSTA_CELL, state.pin, state.output, centres,
+                                       Path(os.environ.get("SIGNOFF_DIR", spice.build_folder()))
+                                       / "opensta", (units.time, units.capacitance))
+        for (slew, load), (rise, fall) in zip(centres, arrivals):
+            for input_edge in ("rise", "fall"):
+                direct = plan.results[(state.label, input_edge, slew, load)]
+                timed = rise if direct.output_edge == "rise" else fall
+                opensta.append((100.0 * abs(timed - direct.delay) / max(abs(direct.delay), 2e-12),
+                                input_edge, slew, load, timed, direct.delay))
+
+    stream = _Commented(sys.stdout)
+    compared.sort(key=lambda entry: -entry[0])
+    print(f"{len(compared)} rebuilt figures at {len(compared) // 4} centres; worst:", file=stream)
+    for ratio, cell, label, edge, what, slew, load, value, simulated in compared[:10]:
+        shown = "never crosses" if value is None else f"{value * 1e12:.3f} ps"
+        print(f"{cell} {label} input {edge} {what} at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF: "
+              f"rebuilt {shown}, direct {simulated * 1e12:.3f} ps, ratio {ratio:.3f}", file=stream)
+    worst = max(charges, key=lambda entry: entry[0])
+    print(f"worst vector charge {worst[0]:.3f}%: {worst[1].cell} {worst[1].pin} to "
+          f"{worst[1].output} {worst[1].when or '(no when)'} output {worst[2]}", file=stream)
+    figures = {"ccs.rebuilt_worst_of_bound": compared[0][0], "ccs.charge_worst_pct": worst[0]}
+    if opensta:
+        error, edge, slew, load, timed, direct = max(opensta)
+        print(f"OpenSTA ccs_ceff on {OPENSTA_CELL}, worst of {len(opensta)}: input {edge} at "
+              f"{slew * 1e12:.4g} ps, {load * 1e15:.4g} fF, {timed * 1e12:.3f} ps against "
+              f"{direct * 1e12:.3f} ps direct", file=stream)
+        figures["ccs.opensta_ceff_worst_pct"] = error
+    print_figures(figures)
+    return 0
+
+
+def bench_receiver(lib):
+    """Receiver capacitance between the written slews against direct runs there."""
+    written, plans, states, run, _ = _direct_plans(lib)
+    vdd = spice.corner(run[0]).vdd
+
+    # direct runs at the middle of each slew interval, first state, middle load
+    todo, wanted = [], []
+    for pin in written.pins:
+        if not pin.receiver:
+            raise SystemExit(f"bench: {pin.cell} pin {pin.pin} has no receiver_capacitance")
+        plan = plans[pin.cell]
+        state = plan.logic.first_state(pin.pin)
+        timing = states[(pin.cell, state.label)]
+        load = timing.loads[len(timing.loads) // 2]
+        middles = [characterise.six_digits(0.5 * (low + high))
+                   for low, high in zip(pin.slews, pin.slews[1:])]
+        todo.append((plan, state, [characterise.Request(slew, load) for slew in middles]))
+        wanted.append((pin, plan, state, load, middles))
+    characterise.run_requests(todo, list(plans.values()), *run)
+
+    errors = []
+    for pin, plan, state, load, middles in wanted:
+        for edge in ("rise", "fall"):
+            for slew in middles:
+                direct = plan.results[(state.label, edge, slew, load)]
+                for half, charge in (("1", direct.charge_first), ("2", direct.charge_second)):
+                    group = f"receiver_capacitance{half}_{edge}"
+                    written_value = float(np.interp(slew, pin.slews, pin.receiver[group]))
+                    simulated = abs(charge) / (vdd / 2)
+                    errors.append(verify.ReceiverError(pin.cell, pin.pin, pin.capacitance, group,
+                                                       slew, written_value, simulated))
+
+    stream = _Commented(sys.stdout)
+    worst = verify.receiver_worst(errors)
+    for kind, entry in worst.items():
+        print(f"{kind} pins: worst {entry.cell} {entry.pin} {entry.group} at "
+              f"{entry.slew * 1e12:.4g} ps, written {entry.written * 1e15:.4f} fF, direct "
+              f"{entry.direct * 1e15:.4f} fF", file=stream)
+    print_figures({f"receiver.{kind}_pins_worst_ff": entry.error * 1e15
+                   for kind, entry in worst.items()})
+    return 0
+
+
 BENCHES = {"playback": bench_playback, "fits": bench_fits, "ring": bench_ring, "taper": bench_taper,
-           "pins": bench_pins}
+           "pins": bench_pins, "ccs": bench_ccs, "receiver": bench_receiver}

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import netlist, spice
+from . import ccs, netlist, spice
 
 ALLOWANCE     = (0.05, 2e-12)         # share and s, max(5%, 2 ps)
 REFINE_SHARE  = 0.5                   # a centre misses past half the allowance
@@ -21,6 +21,11 @@ HOLD_GROWTH   = 4.0                   # hold factor of a retry after an unsettle
 RETRY_SHARE   = 0.8                   # of the measured transition, for a retry's step
 RETRIES       = 2
 QUARTER       = 4                     # a deck holds at most a quarter of a stage's points
+VECTOR_SPAN   = (0.01, 0.99)          # shares of the swing that a CCS vector covers
+VECTOR_POINTS = (10, 20)              # least and most time points of a vector
+VECTOR_CHARGE = 0.01                  # share, a vector's charge against C (V_last - V_first)
+INDEX_SHARE   = 0.01                  # a vector's own rebuild against its run,
+INDEX_FLOOR   = 0.5e-12               # s, max(1%, 0.5 ps)
 RAILS         = {+1: "VGND", -1: "VPWR"}
 
 
@@ -388,10 +393,14 @@ class EdgeResult:
     charge_first: float               # C, up to the input's 50% crossing
     charge_second: float              # C, from there to the end of the ramp
     input_cross: float                # s, input threshold crossing
+    times: tuple = ()                 # s, CCS vector time points, in the transient's frame
+    currents: tuple = ()              # A, into the load at those times
+    charge_error: float = 0.0         # share, the vector's charge against C (V_last - V_first)
+    index_error: float = 0.0          # the vector's own rebuild against this run, of max(1%, 0.5 ps)
 
 
-def crossing(time, values, level, rising, after, before):
-    """First time in [after, before] at which values pass level in the given sense."""
+def crossing(time, values, level, rising, after, before, last=False):
+    """First (or last) time in [after, before] at which values pass level in the given sense."""
     inside = np.nonzero((time >= after) & (time <= before))[0]
     if len(inside) < 2:
         return None
@@ -403,7 +412,7 @@ def crossing(time, values, level, rising, after, before):
         hits = np.nonzero((segment[:-1] > level) & (segment[1:] <= level))[0]
     if len(hits) == 0:
         return None
-    k = hits[0]
+    k = hits[-1] if last else hits[0]
     fraction = (level - segment[k]) / (segment[k + 1] - segment[k])
     return float(times[k] + fraction * (times[k + 1] - times[k]))
 
@@ -417,6 +426,79 @@ def integral(time, values, after, before):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)))
 
 
+def vector_shares(count):
+    """Shares of the swing from 1% to 99%, denser at the tails."""
+    steps = np.arange(count)
+    return list(VECTOR_SPAN[0] + (VECTOR_SPAN[1] - VECTOR_SPAN[0])
+                * (1 - np.cos(np.pi * steps / (count - 1))) / 2)
+
+
+def index_tolerance(simulated):
+    """What a vector's own rebuild may miss its run by, max(1%, 0.5 ps)."""
+    return max(INDEX_SHARE * abs(simulated), INDEX_FLOOR)
+
+
+def ccs_vector(time, v_out, i_out, origin, target, load, start, end, measured, where):
+    """Time points placed on the output voltage and the load current there.
+
+    measured holds the input's threshold time, the delay, the transition, the
+    threshold shares of the swing and the derate. A point is the last
+    crossing of its level, because a fast input first kicks the output past
+    its starting rail through the gate-drain overlap. Points are added at the
+    middle of the interval whose trapezoid carries the most charge error
+    (once the whole charge is within 1%, among the intervals before the
+    threshold that the vector's own rebuild misses) until the current, linear
+    between points, carries C (V_last - V_first) within 1% and the rebuild
+    returns the run's delay and transition within half of max(1%, 0.5 ps),
+    or the vector holds 20 points; of the vectors tried that carry their
+    charge, the one whose rebuild comes closest is kept.
+    """
+    reference, delay, transition, shares_wanted, derate = measured
+    rising = target > origin
+    shares = vector_shares(VECTOR_POINTS[0])
+    best = None
+    while True:
+        levels = [origin + share * (target - origin) for share in shares]
+        times = [crossing(time, v_out, level, rising, start, end, last=True) for level in levels]
+        if None in times:
+            raise CharacteriseError(f"{where}: the output never crosses {levels[times.index(None)]:.4f} V")
+        times = np.array(times)
+        if np.any(np.diff(times) <= 0):
+            raise CharacteriseError(f"{where}: the output crosses its CCS levels out of order")
+        currents = np.interp(times, time, i_out)
+        pieces = 0.5 * (currents[1:] + currents[:-1]) * np.diff(times)
+        exact = load * np.diff(levels)
+        error = (pieces.sum() - load * (levels[-1] - levels[0])) / (load * (levels[-1] - levels[0]))
+
+        # the vector's own rebuild against the run
+        vector = ccs.Vector(load, reference, tuple(times), tuple(currents))
+        rebuilt = ccs.rebuild([vector], [1.0], rising, abs(target - origin), shares_wanted, derate,
+                              VECTOR_SPAN[0])
+        if rebuilt.delay is None:
+            index_error, missed = ccs.NEVER_CROSSES, [max(shares_wanted)]
+        else:
+            delay_ratio = abs(rebuilt.delay - delay) / index_tolerance(delay)
+            transition_ratio = abs(rebuilt.transition - transition) / index_tolerance(transition)
+            index_error = max(delay_ratio, transition_ratio)
+            missed = ([shares_wanted[0]] if delay_ratio > 0.5 else []) + \
+                     ([max(shares_wanted[1:])] if transition_ratio > 0.5 else [])
+
+        # the best vector that carries its charge
+        if abs(error) <= VECTOR_CHARGE and (best is None or index_error < best[3]):
+            best = (tuple(times), tuple(currents), float(error), float(index_error))
+        if (abs(error) <= VECTOR_CHARGE and not missed) or len(shares) >= VECTOR_POINTS[1]:
+            break
+        reach = len(pieces)
+        if missed and abs(error) <= VECTOR_CHARGE:
+            reach = max(1, int(np.searchsorted(shares, max(missed))))
+        worst = int(np.argmax(np.abs(pieces - exact)[:reach]))
+        shares.insert(worst + 1, 0.5 * (shares[worst] + shares[worst + 1]))
+    if best is None:
+        raise CharacteriseError(f"{where}: {len(shares)} CCS points carry the load charge only "
+                                f"within {100 * error:+.2f}%")
+    return best
+
+
 def measure_edge(plot, state, item, input_edge, vdd, thresholds, where):
     """One input edge at the item's start, from the operating point before it."""
     pin, output = state.pin.lower(), state.output.lower()
@@ -424,7 +506,7 @@ def measure_edge(plot, state, item, input_edge, vdd, thresholds, where):
     try:
         time = plot["time"]
         v_in, i_in = plot[f"v({pin})"], plot[f"i(vq_{pin})"]
-        v_out = plot[f"v({output})"]
+        v_out, i_out = plot[f"v({output})"], plot[f"i(vo_{output})"]
     except KeyError as error:
         raise CharacteriseError(f"{label}: waveform {error} is missing") from None
     if time[-1] < item.stop - 1e-3 * item.tmax:
@@ -463,9 +545,15 @@ def measure_edge(plot, state, item, input_edge, vdd, thresholds, where):
     charge = integral(time, i_in, start, end)
     charge_first = integral(time, i_in, start, t_in)
     charge_second = integral(time, i_in, t_in, start + item.ramp)
-    return EdgeResult(input_edge, "rise" if output_rises else "fall", t_out - t_in,
-                      (t_second - t_first) / thresholds.derate, charge, charge_first,
-                      charge_second, t_in)
+
+    # output current vector
+    delay, transition = t_out - t_in, (t_second - t_first) / thresholds.derate
+    measured = (t_in, delay, transition, output_shares(thresholds, output_rises), thresholds.derate)
+    times, currents, charge_error, index_error = ccs_vector(time, v_out, i_out, origin, target,
+                                                            item.load, start, end, measured, label)
+    return EdgeResult(input_edge, "rise" if output_rises else "fall", delay, transition, charge,
+                      charge_first, charge_second, t_in, times, currents, charge_error,
+                      index_error)
 
 
 def measure(plots, state, item, vdd, thresholds, where):
@@ -505,6 +593,8 @@ class CellPlan:
     misses: list = field(default_factory=list)    # centres past half the allowance, last pass
     worst: tuple = None                           # worst centre of the last pass
     done: bool = False
+    thresholds: object = None                     # Thresholds, for the CCS rebuild at centres
+    vdd: float = None                             # V
 
 
 def _wanted(plan):
@@ -518,19 +608,23 @@ def _wanted(plan):
 
 
 def run_pass(plans, corner_name, header, waveform, thresholds, build):
-    """Simulate every missing point of every plan.
+    """Simulate every grid point and centre that a plan lacks, for each of its states."""
+    todo = []
+    for plan in plans:
+        points = _wanted(plan)
+        for state in plan.logic.states:
+            todo.append((plan, state, [Request(slew, load) for slew, load in points]))
+    run_requests(todo, plans, corner_name, header, waveform, thresholds, build)
+
+
+def run_requests(todo, plans, corner_name, header, waveform, thresholds, build):
+    """Simulate (plan, state, [Request]) entries into their plans' results.
 
     A point whose output did not settle runs again with a longer hold, and
     one whose step was coarser than a twentieth of its measured transition
     runs again with a finer step, at most RETRIES times.
     """
     vdd = spice.corner(corner_name).vdd
-    todo = []
-    for plan in plans:
-        points = _wanted(plan)
-        for state in plan.logic.states:
-            todo.append((plan, state, [Request(slew, load) for slew, load in points]))
-
     for attempt in range(RETRIES + 1):
         total = sum(len(requests) for _, _, requests in todo)
         if total == 0:
@@ -582,6 +676,11 @@ def run_pass(plans, corner_name, header, waveform, thresholds, build):
         todo = retry
 
 
+def vector_of(result, load):
+    """The CCS vector of one measured edge."""
+    return ccs.Vector(load, result.input_cross, result.times, result.currents)
+
+
 def tables(plan, state, input_edge, what):
     """One quantity of one arc state and input edge on the plan's grid."""
     values = np.empty((len(plan.grid.slews), len(plan.grid.loads)))
@@ -595,8 +694,32 @@ def tables(plan, state, input_edge, what):
     return values
 
 
+def output_shares(thresholds, rising):
+    """Output threshold and the slew thresholds in crossing order, as shares of the swing."""
+    if rising:
+        return thresholds.output_rise, thresholds.lower_rise, thresholds.upper_rise
+    return 1 - thresholds.output_fall, 1 - thresholds.upper_fall, 1 - thresholds.lower_fall
+
+
+def rebuilt_at(plan, state, input_edge, slew, load):
+    """The CCS waveform rebuilt at a point from the plan's vectors around it."""
+    result = plan.results[(state.label, input_edge, plan.grid.slews[0], plan.grid.loads[0])]
+    rising = result.output_edge == "rise"
+    corners, weights = ccs.bilinear_weights(plan.grid.slews, plan.grid.loads, slew, load)
+    neighbours = [vector_of(plan.results[(state.label, input_edge, plan.grid.slews[i],
+                                          plan.grid.loads[j])], plan.grid.loads[j])
+                  for i, j in corners]
+    return ccs.rebuild(neighbours, weights, rising, plan.vdd,
+                       output_shares(plan.thresholds, rising), plan.thresholds.derate)
+
+
 def centre_misses(plan):
-    """Every centre comparison, worst first: (ratio, label, edge, what, (i, j), table, simulated)."""
+    """Every centre comparison, worst first: (ratio, label, edge, what, (i, j), model, simulated).
+
+    The tables are interpolated at each centre and, where the plan has its
+    thresholds, the CCS waveform is rebuilt there too; a plan without them
+    is judged on its tables alone.
+    """
     found = []
     for state in plan.logic.states:
         for input_edge in ("rise", "fall"):
@@ -607,6 +730,17 @@ def centre_misses(plan):
                     table_value = interpolate(plan.grid, values, slew, load)
                     found.append((centre_ratio(table_value, simulated), state.label, input_edge,
                                   what, cell_index, table_value, simulated))
+            if plan.thresholds is None:
+                continue
+            for cell_index, (slew, load) in plan.grid.centres():
+                result = plan.results[(state.label, input_edge, slew, load)]
+                rebuilt = rebuilt_at(plan, state, input_edge, slew, load)
+                for what, value, simulated in (("rebuilt delay", rebuilt.delay, result.delay),
+                                               ("rebuilt transition", rebuilt.transition,
+                                                result.transition)):
+                    ratio = ccs.NEVER_CROSSES if value is None else centre_ratio(value, simulated)
+                    found.append((ratio, state.label, input_edge, what, cell_index,
+                                  float("nan") if value is None else value, simulated))
     found.sort(key=lambda entry: -entry[0])
     return found
 

@@ -150,8 +150,8 @@ def command_median(arguments):
 
 
 def command_bench(arguments):
-    if arguments.name == "pins":
-        return bench.bench_pins(arguments.lib)
+    if arguments.name in ("pins", "ccs", "receiver"):
+        return bench.BENCHES[arguments.name](arguments.lib)
     return bench.BENCHES[arguments.name]()
 
 

@@ -9,11 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, spice
+from . import ccs, characterise, spice
 
 DELAY_TEMPLATE    = "delay_template"
 WAVEFORM_TEMPLATE = "driver_waveform_template"
+CURRENT_TEMPLATE  = "ccs_template"
+RECEIVER_TEMPLATE = "receiver_template"
 DIGITS            = 7                 # significant digits of every written number
+RECEIVER_GROUPS = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                   "receiver_capacitance2_rise", "receiver_capacitance2_fall")
 PG_PINS = (                           # name, pg_type, rail
     ("VPWR", "primary_power",  "vdd"),
     ("VGND", "primary_ground", "gnd"),
@@ -35,6 +39,8 @@ class InputPin:
     name: str
     rise_capacitance: float           # F
     fall_capacitance: float           # F
+    slews: tuple = ()                 # s, index of the receiver tables
+    receiver: dict = field(default_factory=dict)   # receiver_capacitance1_rise ... -> F
 
     @property
     def capacitance(self):
@@ -47,6 +53,7 @@ class Timing:
     slews: tuple                      # s
     loads: tuple                      # F
     tables: dict                      # cell_rise, cell_fall, rise_transition, fall_transition -> s
+    vectors: dict = field(default_factory=dict)    # output edge -> {(i, j): ccs.Vector}
 
 
 @dataclass
@@ -61,15 +68,33 @@ class CellView:
 
 
 def _output_edge_tables(plan, state):
-    """Liberty's four tables of one arc state, by output edge."""
+    """Liberty's four tables and the current vectors of one arc state, by output edge."""
     inverting = state.sense == "negative_unate"
-    by_output = {}
+    tables, vectors = {}, {}
     for input_edge in ("rise", "fall"):
         output_edge = input_edge if not inverting else ("fall" if input_edge == "rise" else "rise")
-        by_output[f"cell_{output_edge}"] = characterise.tables(plan, state, input_edge, "delay")
-        by_output[f"{output_edge}_transition"] = characterise.tables(plan, state, input_edge,
-                                                                     "transition")
-    return by_output
+        tables[f"cell_{output_edge}"] = characterise.tables(plan, state, input_edge, "delay")
+        tables[f"{output_edge}_transition"] = characterise.tables(plan, state, input_edge,
+                                                                  "transition")
+        vectors[output_edge] = {
+            (i, j): characterise.vector_of(plan.results[(state.label, input_edge, slew, load)], load)
+            for i, slew in enumerate(plan.grid.slews) for j, load in enumerate(plan.grid.loads)}
+    return tables, vectors
+
+
+def receiver_tables(plan, pin, vdd):
+    """C1 and C2 of each input edge over the grid's slews: the charge of each half of
+    the input swing over half of VDD, in the pin's first arc state at the middle load."""
+    state = plan.logic.first_state(pin)
+    load = plan.grid.loads[len(plan.grid.loads) // 2]
+    found = {}
+    for edge in ("rise", "fall"):
+        results = [plan.results[(state.label, edge, slew, load)] for slew in plan.grid.slews]
+        found[f"receiver_capacitance1_{edge}"] = tuple(abs(item.charge_first) / (vdd / 2)
+                                                       for item in results)
+        found[f"receiver_capacitance2_{edge}"] = tuple(abs(item.charge_second) / (vdd / 2)
+                                                       for item in results)
+    return found
 
 
 def pin_charges(plan, pin):
@@ -91,14 +116,15 @@ def cell_view(plan, area, vdd, dropped=()):
         if rise <= 0 or fall >= 0:
             raise LibertyError(f"{logic.name} pin {pin}: input charge {rise:.4e} C rising and "
                                f"{fall:.4e} C falling, expected positive and negative")
-        inputs.append(InputPin(pin, rise / vdd, -fall / vdd))
+        inputs.append(InputPin(pin, rise / vdd, -fall / vdd, plan.grid.slews,
+                               receiver_tables(plan, pin, vdd)))
     view = CellView(logic.name, area, inputs, list(logic.outputs), dict(logic.functions),
                     {output: plan.grid.loads[-1] for output in logic.outputs})
     for state in logic.states:
         if state.label in dropped:
             continue
-        view.timings.append(Timing(state, plan.grid.slews, plan.grid.loads,
-                                   _output_edge_tables(plan, state)))
+        tables, vectors = _output_edge_tables(plan, state)
+        view.timings.append(Timing(state, plan.grid.slews, plan.grid.loads, tables, vectors))
     return view
 
 
@@ -212,6 +238,22 @@ def _table(text, group, values, slews, loads, units):
     text.close()
 
 
+def _vectors(text, group, vectors, slews, loads, units):
+    """One vector a slew and load, in the frame whose reference_time is the input's threshold."""
+    text.open(f"{group} ()")
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            vector = vectors[(i, j)]
+            text.open(f'vector ("{CURRENT_TEMPLATE}")')
+            text.attribute("reference_time", number(vector.reference / units.time))
+            text.line(f'index_1 ("{number(slew / units.time)}");')
+            text.line(f'index_2 ("{number(load / units.capacitance)}");')
+            text.line(f'index_3 ("{_row(vector.times, units.time)}");')
+            text.line(f'values ("{_row(vector.currents, units.current)}");')
+            text.close()
+    text.close()
+
+
 def _header(text, header, corner, name):
     units = header.units
     text.attribute("delay_model", "table_lookup")
@@ -261,6 +303,15 @@ def _header(text, header, corner, name):
         text.line('index_1 ("1, 2");')
         text.line('index_2 ("1, 2");')
         text.close()
+    text.open(f'lu_table_template ("{RECEIVER_TEMPLATE}")')
+    text.attribute("variable_1", "input_net_transition")
+    text.line('index_1 ("1, 2");')
+    text.close()
+    text.open(f'output_current_template ("{CURRENT_TEMPLATE}")')
+    text.attribute("variable_1", "input_net_transition")
+    text.attribute("variable_2", "total_output_net_capacitance")
+    text.attribute("variable_3", "time")
+    text.close()
     waveform = header.driver_waveform
     text.open(f'normalized_driver_waveform ("{WAVEFORM_TEMPLATE}")')
     text.attribute("driver_waveform_name", waveform.name, quoted=True)
@@ -294,6 +345,14 @@ def _cell(text, view, header):
         text.attribute("capacitance", number(pin.capacitance / units.capacitance))
         text.attribute("rise_capacitance", number(pin.rise_capacitance / units.capacitance))
         text.attribute("fall_capacitance", number(pin.fall_capacitance / units.capacitance))
+        if pin.receiver:
+            text.open("receiver_capacitance ()")
+            for group in RECEIVER_GROUPS:
+                text.open(f'{group} ("{RECEIVER_TEMPLATE}")')
+                text.line(f'index_1 ("{_row(pin.slews, units.time)}");')
+                text.line(f'values ("{_row(pin.receiver[group], units.capacitance)}");')
+                text.close()
+            text.close()
         text.close()
 
     for output in view.outputs:
@@ -316,6 +375,10 @@ def _cell(text, view, header):
                 text.attribute("sdf_cond", state.sdf_cond, quoted=True)
             for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 _table(text, group, timing.tables[group], timing.slews, timing.loads, units)
+            for edge in ("rise", "fall"):
+                if edge in timing.vectors:
+                    _vectors(text, f"output_current_{edge}", timing.vectors[edge], timing.slews,
+                             timing.loads, units)
             text.close()
         text.close()
     text.close()
@@ -401,3 +464,119 @@ def read_pin_capacitance(path):
     if not found:
         raise LibertyError(f"{path}: no input pin")
     return found
+
+
+@dataclass
+class TimingRead:
+    cell: str
+    pin: str                          # related pin
+    output: str
+    when: str
+    sense: str
+    slews: tuple                      # s
+    loads: tuple                      # F
+    vectors: dict                     # output edge -> {(i, j): ccs.Vector}
+
+
+@dataclass
+class PinRead:
+    cell: str
+    pin: str
+    capacitance: float                # F
+    slews: tuple                      # s, index of the receiver tables
+    receiver: dict                    # receiver_capacitance1_rise ... -> tuple of F
+
+
+@dataclass
+class LibraryRead:
+    timings: list
+    pins: list
+
+
+def _unit_scales(library, path):
+    unit = library["capacitive_load_unit"]
+    try:
+        capacitance = float(unit[0]) * {"ff": 1e-15, "pf": 1e-12}[str(unit[1]).strip('"').lower()]
+    except (TypeError, KeyError, IndexError, ValueError):
+        raise LibertyError(f"{path}: capacitive_load_unit {unit} is not read") from None
+    scales = {"capacitance": capacitance}
+    for name, attribute, base in (("time", "time_unit", "s"), ("current", "current_unit", "A")):
+        text = str(library[attribute]).strip('"')
+        found = [size for size, letter in PREFIXES.items() if text == f"1{letter}{base}"]
+        if not found:
+            raise LibertyError(f"{path}: {attribute} {text!r} is not read")
+        scales[name] = found[0]
+    return scales
+
+
+def _array(group, name, scale, where):
+    try:
+        return tuple(float(value) * scale for value in group.get_array(name)[0])
+    except (TypeError, IndexError, ValueError, AttributeError):
+        raise LibertyError(f"{where}: {name} is missing or garbled") from None
+
+
+def read_library(path):
+    """Timing groups with their current vectors, and input pins with their receiver tables."""
+    library = _parsed(path)
+    scales = _unit_scales(library, path)
+    timings, pins = [], []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            where = f"{path}: cell {_name(cell)} pin {_name(pin)}"
+            if str(pin["direction"]).strip('"') == "input":
+                receiver = {}
+                slews = ()
+                group = pin.get_groups("receiver_capacitance")
+                if group:
+                    for name in RECEIVER_GROUPS:
+                        table = group[0].get_groups(name)
+                        if not table:
+                            raise LibertyError(f"{where}: {name} is missing")
+                        slews = _array(table[0], "index_1", scales["time"], f"{where} {name}")
+                        receiver[name] = _array(table[0], "values", scales["capacitance"],
+                                                f"{where} {name}")
+                        if len(receiver[name]) != len(slews):
+                            raise LibertyError(f"{where}: {name} values do not match index_1")
+                pins.append(PinRead(_name(cell), _name(pin), float(pin["capacitance"])
+                                    * scales["capacitance"], slews, receiver))
+                continue
+            for timing in pin.get_groups("timing"):
+                delay = timing.get_groups("cell_rise")
+                if not delay:
+                    raise LibertyError(f"{where}: a timing group has no cell_rise")
+                slews = _array(delay[0], "index_1", scales["time"], f"{where} cell_rise")
+                loads = _array(delay[0], "index_2", scales["capacitance"], f"{where} cell_rise")
+                vectors = {}
+                for edge in ("rise", "fall"):
+                    groups = timing.get_groups(f"output_current_{edge}")
+                    if not groups:
+                        continue
+                    found = {}
+                    for vector in groups[0].get_groups("vector"):
+                        slew = _array(vector, "index_1", scales["time"], where)[0]
+                        load = _array(vector, "index_2", scales["capacitance"], where)[0]
+                        try:
+                            key = (int(np.argmin(np.abs(np.array(slews) - slew))),
+                                   int(np.argmin(np.abs(np.array(loads) - load))))
+                            if not (math.isclose(slews[key[0]], slew, rel_tol=1e-6) and
+                                    math.isclose(loads[key[1]], load, rel_tol=1e-6)):
+                                raise ValueError
+                            reference = float(vector["reference_time"]) * scales["time"]
+                        except (TypeError, ValueError):
+                            raise LibertyError(f"{where}: a vector of output_current_{edge} at "
+                                               f"{slew:.4e} s, {load:.4e} F is off the grid or "
+                                               "has no reference_time") from None
+                        found[key] = ccs.Vector(load, reference,
+                                                _array(vector, "index_3", scales["time"], where),
+                                                _array(vector, "values", scales["current"], where))
+                    if len(found) != len(slews) * len(loads):
+                        raise LibertyError(f"{where}: output_current_{edge} holds {len(found)} "
+                                           f"vectors for a grid of {len(slews) * len(loads)}")
+                    vectors[edge] = found
+                when = timing["when"]
+                timings.append(TimingRead(_name(cell), str(timing["related_pin"]).strip('"'),
+                                          _name(pin), str(when).strip('"') if when else "",
+                                          str(timing["timing_sense"]).strip('"'), slews, loads,
+                                          vectors))
+    return LibraryRead(timings, pins)

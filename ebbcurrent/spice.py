@@ -305,10 +305,11 @@ def check_run(deck_path, returncode, log_text, folder, outputs):
 
 
 def _run_one(job, key, build):
-    folder = build / "runs" / key
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    # Sign-off's benches run side by side on one build folder and can miss the
+    # cache on the same deck at once, so each run takes a folder of its own.
+    runs = build / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{key}-", dir=runs))
     deck_path = folder / "deck.sp"
     deck_path.write_text(job.deck)
     (folder / ".spiceinit").write_text(SPICEINIT)

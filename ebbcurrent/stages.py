@@ -365,6 +365,7 @@ def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, exclud
                    for kind in kinds}
 
     # first-pass grids from the kit
+    thresholds = characterise.Thresholds.from_header(kit_header)
     plans = []
     for name in names:
         kit = kit_cells[name]
@@ -375,10 +376,10 @@ def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, exclud
                 f"{name}: its outputs have different kit load indices, and a cell has one grid")
         grid = characterise.Grid.rounded(kit.index_1, kit.index_2[outputs[0]])
         plans.append(characterise.CellPlan(netlists[name], logic[name],
-                                           characterise.drive(netlists[name], device_fits), grid))
+                                           characterise.drive(netlists[name], device_fits), grid,
+                                           thresholds=thresholds, vdd=vdd))
 
     # refinement passes
-    thresholds = characterise.Thresholds.from_header(kit_header)
     characterise.refine(plans, lambda active: characterise.run_pass(
         active, corner_name, header, kit_header.driver_waveform, thresholds, build))
 
@@ -426,14 +427,39 @@ def print_library(found, stream=sys.stdout):
          f"{'worst centre':>12s}  where")
     for plan in found.plans:
         worst = plan.worst
-        where = (f"{worst[1]} input {worst[2]} {worst[3]}, table {worst[5] * 1e12:.2f} ps, "
+        where = (f"{worst[1]} input {worst[2]} {worst[3]}, model {worst[5] * 1e12:.2f} ps, "
                  f"spice {worst[6] * 1e12:.2f} ps" if worst else "")
         line(f"{plan.cell.name:28s} {len(plan.logic.states):6d} {plan.passes:6d} "
              f"{len(plan.grid.slews):5d} {len(plan.grid.loads):5d} "
              f"{worst[0] if worst else 0.0:12.3f}  {where}")
     line()
-    line(f"{'input pin':34s} {'rise fF':>8s} {'fall fF':>8s}")
+    line("worst centre: interpolated table or rebuilt CCS waveform against the run there, over "
+         "max(5%, 2 ps)")
+
+    # current vectors of the grid points written
+    line()
+    line(f"{'cell':28s} {'vectors':>7s} {'points':>7s} {'charge %':>8s} {'own rebuild':>11s}  where")
+    for plan in found.plans:
+        written = [(key, result) for key, result in plan.results.items()
+                   if key[2] in plan.grid.slews and key[3] in plan.grid.loads]
+        counts = [len(result.times) for _, result in written]
+        (label, edge, slew, load), worst = max(written, key=lambda item: item[1].index_error)
+        line(f"{plan.cell.name:28s} {len(written):7d} {min(counts):3d}-{max(counts):<3d} "
+             f"{100 * max(abs(result.charge_error) for _, result in written):8.3f} "
+             f"{worst.index_error:11.3f}  {label} input {edge}, {slew * 1e12:.4g} ps, "
+             f"{load * 1e15:.4g} fF")
+    line("charge %: worst vector's charge against C (V_last - V_first); own rebuild: worst "
+         "vector's rebuild at its own point against its run, over max(1%, 0.5 ps)")
+
+    # pins
+    line()
+    line(f"{'input pin':34s} {'rise fF':>8s} {'fall fF':>8s} {'C1 rise':>8s} {'C2 rise':>8s} "
+         f"{'C1 fall':>8s} {'C2 fall':>8s}  (receiver at the slowest slew, fF)")
     for view in found.views:
         for pin in view.inputs:
+            receiver = [pin.receiver[group][-1] * 1e15 for group in
+                        ("receiver_capacitance1_rise", "receiver_capacitance2_rise",
+                         "receiver_capacitance1_fall", "receiver_capacitance2_fall")]
             line(f"{view.name + ' ' + pin.name:34s} {pin.rise_capacitance * 1e15:8.3f} "
-                 f"{pin.fall_capacitance * 1e15:8.3f}")
+                 f"{pin.fall_capacitance * 1e15:8.3f} " + " ".join(f"{value:8.3f}"
+                                                                    for value in receiver))

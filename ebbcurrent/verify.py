@@ -1,15 +1,18 @@
 # ==============================================================================
-#  verify.py  table playback against the transistors
+#  verify.py  playback, pin and CCS checks against direct runs
 # ==============================================================================
 
 import math
+import os
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import devices, netlist, spice, tables
+from . import ccs, characterise, devices, netlist, spice, tables
 
 PLAYBACK_SEED = 1                     # seed of the drawn bias points
 DRAWN_POINTS = 200
@@ -493,3 +496,102 @@ def pin_device_ratios(capacitances, cells, fits_by_key):
     if not ratios:
         raise ValueError("no pin to compare")
     return ratios
+
+
+# ------------------------------------------------------------------------------
+#  CCS rebuild
+# ------------------------------------------------------------------------------
+
+def rebuild_ratio(rebuilt, simulated):
+    """Error over max(5%, 2 ps); a threshold never crossed scores 1000 whatever the sign."""
+    if rebuilt is None:
+        return ccs.NEVER_CROSSES
+    return characterise.centre_ratio(rebuilt, simulated)
+
+
+# ------------------------------------------------------------------------------
+#  Receiver capacitance against direct runs
+# ------------------------------------------------------------------------------
+
+SMALL_PIN = 10e-15                    # F, pins under it form the small class
+
+
+@dataclass(frozen=True)
+class ReceiverError:
+    cell: str
+    pin: str
+    capacitance: float                # F, the pin's written capacitance
+    group: str                        # receiver_capacitance1_rise ...
+    slew: float                       # s
+    written: float                    # F, interpolated at the slew
+    direct: float                     # F, from the direct run there
+
+    @property
+    def error(self):
+        return abs(self.written - self.direct)
+
+    @property
+    def kind(self):
+        return "small" if self.capacitance < SMALL_PIN else "large"
+
+
+def receiver_worst(errors):
+    """The worst error of each pin class; a class with no pin cannot be judged."""
+    worst = {}
+    for kind in ("small", "large"):
+        members = [entry for entry in errors if entry.kind == kind]
+        if not members:
+            raise ValueError(f"no {kind} pin to judge")
+        if not all(np.isfinite(entry.error) for entry in members):
+            raise ValueError(f"a {kind} pin's receiver capacitance is not finite")
+        worst[kind] = max(members, key=lambda entry: entry.error)
+    return worst
+
+
+# ------------------------------------------------------------------------------
+#  OpenSTA's ccs_ceff delays
+# ------------------------------------------------------------------------------
+
+STA_SCRIPT = Path(__file__).parents[1] / "sta" / "ccs_ceff.tcl"
+
+
+def opensta_ceff(lib, cell, pin, output, points, folder, units):
+    """Output rise and fall arrivals of one cell instance at each (slew, load), in s.
+
+    The instance is driven by an ideal input with the point's slew and loads
+    its output with the point's capacitance, so the arrivals are its delays.
+    units are the library's time and capacitance units, in s and F.
+    """
+    if shutil.which("sta") is None:
+        raise spice.SimulationError("sta (OpenSTA) is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    time_unit, capacitance_unit = units
+    netlist_path = folder / "ccs_ceff.v"
+    netlist_path.write_text(f"module top (in, out);\n  input in;\n  output out;\n"
+                            f"  {cell} dut (.{pin}(in), .{output}(out));\nendmodule\n")
+    points_path = folder / "ccs_ceff.points"
+    points_path.write_text("".join(f"{slew / time_unit:.9g} {load / capacitance_unit:.9g}\n"
+                                   for slew, load in points))
+    delays_path = folder / "ccs_ceff.delays"
+    environ = dict(os.environ, EBBCURRENT_LIB=str(Path(lib).resolve()),
+                   EBBCURRENT_NETLIST=str(netlist_path), EBBCURRENT_POINTS=str(points_path),
+                   EBBCURRENT_DELAYS=str(delays_path), EBBCURRENT_OUTPUT=output)
+    done = subprocess.run(["sta", "-no_init", "-exit", str(STA_SCRIPT)], capture_output=True,
+                          text=True, env=environ, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (folder / "ccs_ceff.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^(Error|Warning)", log, re.MULTILINE):
+        raise spice.SimulationError(f"OpenSTA failed on {STA_SCRIPT.name}: see {folder / 'ccs_ceff.log'}")
+
+    found = []
+    lines = delays_path.read_text().splitlines() if delays_path.is_file() else []
+    if len(lines) != len(points):
+        raise spice.SimulationError(f"{delays_path}: {len(lines)} lines for {len(points)} points")
+    for number, line in enumerate(lines, start=1):
+        try:
+            _, _, rise, fall = (float(word) for word in line.split())
+        except ValueError:
+            raise spice.SimulationError(f"{delays_path}:{number}: unparsed line {line!r}") from None
+        found.append((rise * time_unit, fall * time_unit))
+    return found

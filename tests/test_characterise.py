@@ -227,7 +227,7 @@ def _plots(item, delay=20e-12, output_ramp=40e-12, settle=True):
     plots = []
     for v_in, v_out in ((VDD * share, VDD * (1 - moved)), (VDD * (1 - share), VDD * moved)):
         plots.append({"time": time, "v(a)": v_in, "i(vq_a)": np.gradient(v_in, time) * 2e-15,
-                      "v(y)": v_out, "i(vo_y)": np.zeros_like(time)})
+                      "v(y)": v_out, "i(vo_y)": np.gradient(v_out, time) * item.load})
     return plots
 
 

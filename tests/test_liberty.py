@@ -49,8 +49,12 @@ def _plan():
                 for edge, charge in (("rise", 2e-15 * 1.8), ("fall", -1.9e-15 * 1.8)):
                     # the input rising gives the output falling: delay 10 ps a step of i
                     delay = (10 + 10 * i + j + 100 * number + (5 if edge == "fall" else 0)) * 1e-12
+                    sign = 1 if edge == "fall" else -1      # the output's direction
                     plan.results[(state.label, edge, slew, load)] = SimpleNamespace(
-                        delay=delay, transition=2 * delay, charge=charge * (1 + number))
+                        delay=delay, transition=2 * delay, charge=charge * (1 + number),
+                        charge_first=0.4 * charge, charge_second=0.5 * charge,
+                        input_cross=20e-12 + slew, times=(30e-12, 40e-12, 50e-12),
+                        currents=(0.0, sign * 1e-4 * (1 + i), 0.0))
     return plan
 
 
@@ -98,6 +102,32 @@ def test_written_library_reads_back(tmp_path):
     assert first.get_group("fall_transition").get_array("values")[1][2] == pytest.approx(0.044)
     assert list(first.get_group("cell_fall").get_array("index_1")[0]) == pytest.approx([0.01, 0.1, 1.0])
     assert list(first.get_group("cell_fall").get_array("index_2")[0]) == pytest.approx([0.001, 0.01, 0.1])
+
+
+def test_current_vectors_and_receiver(tmp_path):
+    _, library = _write(tmp_path, _plan())
+    cell = library.get_group("cell", "sky130_fd_sc_hd__nand2_1")
+    timing = cell.get_group("pin", "Y").get_groups("timing")[0]
+    rise = timing.get_groups("output_current_rise")[0].get_groups("vector")
+    fall = timing.get_groups("output_current_fall")[0].get_groups("vector")
+    assert len(rise) == len(fall) == 9
+
+    # the input falls for the output's rise, at slew index 2 and load index 1
+    vector = rise[7]
+    assert float(vector["reference_time"]) == pytest.approx(0.02 + 1.0)
+    assert list(vector.get_array("index_1")[0]) == pytest.approx([1.0])
+    assert list(vector.get_array("index_2")[0]) == pytest.approx([0.01])
+    assert list(vector.get_array("index_3")[0]) == pytest.approx([0.03, 0.04, 0.05])
+    assert list(vector.get_array("values")[0]) == pytest.approx([0.0, 0.3, 0.0])
+    assert list(fall[7].get_array("values")[0]) == pytest.approx([0.0, -0.3, 0.0])
+
+    # receiver halves over half of VDD, in pF
+    receiver = cell.get_group("pin", "A").get_group("receiver_capacitance")
+    first = receiver.get_group("receiver_capacitance1_rise")
+    assert list(first.get_array("index_1")[0]) == pytest.approx([0.01, 0.1, 1.0])
+    assert list(first.get_array("values")[0]) == pytest.approx([0.4 * 2e-3 * 2] * 3)
+    second = receiver.get_group("receiver_capacitance2_fall")
+    assert list(second.get_array("values")[0]) == pytest.approx([0.5 * 1.9e-3 * 2] * 3)
 
 
 def test_dropped_state_is_not_written(tmp_path):
@@ -219,3 +249,33 @@ def test_pin_ratios_reject():
         verify.pin_device_ratios({("sky130_fd_sc_hd__nand2_1", "A"): 1e-15}, cells, {})
     with pytest.raises(ValueError, match="not positive"):
         verify.pin_device_ratios({("sky130_fd_sc_hd__nand2_1", "A"): np.nan}, cells, fits)
+
+
+# ------------------------------------------------------------------------------
+#  Reading back vectors and receiver tables
+# ------------------------------------------------------------------------------
+
+def test_read_library_round_trip(tmp_path):
+    path, _ = _write(tmp_path, _plan())
+    found = liberty.read_library(path)
+    assert [(timing.pin, timing.when) for timing in found.timings] == [("A", "B"), ("B", "A")]
+    first = found.timings[0]
+    assert first.slews == pytest.approx((1e-11, 1e-10, 1e-9))
+    vector = first.vectors["rise"][(2, 1)]
+    assert vector.load == pytest.approx(1e-14)
+    assert vector.currents == pytest.approx((0.0, 3e-4, 0.0))
+    assert found.pins[0].receiver["receiver_capacitance1_rise"] == pytest.approx((1.6e-15,) * 3)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("reference_time : 0.03;", "reference_time : x;", "reference_time"),
+    ('index_1 ("1");\n', 'index_1 ("0.5");\n', "off the grid"),
+    ("receiver_capacitance2_fall", "receiver_capacitance3_fall", "receiver_capacitance2_fall"),
+])
+def test_read_library_rejects(tmp_path, old, new, match):
+    path, _ = _write(tmp_path, _plan())
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=match):
+        liberty.read_library(path)

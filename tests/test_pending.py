@@ -83,6 +83,10 @@ def test_gate_rows():
     "EBBCURRENT:SPEC:DELAY_WORST_OF_BOUND",
     "ebbcurrent:spec:nand2_1_delay_worst_of_bound",
     "ebbcurrent:spec:ids_worst_pct.tt",
+    "ebbcurrent:spec:ccs_rebuilt_worst_of_bound",
+    "ebbcurrent:spec:receiver_small_pins_worst_ff",
+    "ebbcurrent:receiver.large_pins_worst_ff",
+    "ebbcurrent:spec:large_pins_worst_ff",
 ])
 def test_gate_key_forms(key):
     row = Row(key, "waits for transient playback", 1)
@@ -127,6 +131,16 @@ def test_report_gate_row_named_unlike_its_figure_is_found(tmp_path):
     report = _report(tmp_path, {"spec": {"items": [_item("playback_ids")]}})
     found = pending.pending_gate_items(report, CASES / "pending_config.toml")
     assert found == ["spec:playback_ids (playback.ids_worst_pct)"]
+
+
+@pytest.mark.parametrize("name, figure", [("receiver_small", "receiver.small_pins_worst_ff"),
+                                          ("receiver_large", "receiver.large_pins_worst_ff"),
+                                          ("ccs_rebuilt", "ccs.rebuilt_worst_of_bound")])
+def test_report_open_receiver_and_rebuild_rows_are_found(tmp_path, name, figure):
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nmax = 1\n')
+    report = _report(tmp_path, {"spec": {"items": [_item(name)]}})
+    assert pending.pending_gate_items(report, config) == [f"spec:{name} ({figure})"]
 
 
 def test_report_open_row_that_is_no_gate_passes(tmp_path):

@@ -316,8 +316,8 @@ def test_stub_run_then_hit(fake, tmp_path):
 
 def test_run_folder_spiceinit(fake, tmp_path):
     result = run_stub(tmp_path)
-    folder = tmp_path / "runs" / result.key
-    assert fake.runs[0]["folder"] == folder
+    folder = fake.runs[0]["folder"]
+    assert folder.parent == tmp_path / "runs" and folder.name.startswith(result.key + "-")
     assert fake.runs[0]["spiceinit"].splitlines() == SPICEINIT_LINES
     assert (folder / ".spiceinit").read_text().splitlines() == SPICEINIT_LINES
 
@@ -371,10 +371,10 @@ def test_failed_run_leaves_no_entry(fake, tmp_path, failure):
         fake.rows = STUB_ROWS - 1
 
     key = spice.cache_key(stub_job(), VERSION, [])
-    deck = tmp_path / "runs" / key / "deck.sp"
     with pytest.raises(SimulationError) as caught:
         run_stub(tmp_path)
-    assert str(deck) in str(caught.value)
+    deck = fake.runs[0]["folder"] / "deck.sp"
+    assert deck.parent.name.startswith(key + "-") and str(deck) in str(caught.value)
     assert not (tmp_path / "cache" / key).exists()
     assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").iterdir())
 

@@ -12,9 +12,9 @@ The flow runs in stages that hand files to each other under `build/`. The stages
 | Device sweeps | device list | `build/tables/CORNER/MODEL_wW_lL.npz` | `ebbcurrent.devices`, `ebbcurrent.tables` |
 | Fits and studies | tables, ring and chain runs | R_eff, Cg and Cd per um, ring and taper figures, histograms | `ebbcurrent.fits`, `ebbcurrent.studies`, `ebbcurrent.reports` |
 | Function and arc states | cell netlists, one DC deck a cell | truth tables, Liberty functions, arc states with when and sdf_cond | `ebbcurrent.cells` |
-| Cell characterisation | arc states, the kit Liberty's header values and index grids, device fits | delay, transition and input charge on refined grids | `ebbcurrent.kitlib`, `ebbcurrent.characterise` |
-| Liberty | characterised cells, the kit LEF's areas, `signoff/excluded.toml` | `build/lib/ebbcurrent__tt_025C_1v80.lib` and its clkinv_8 sample | `ebbcurrent.liberty` |
-| Verification | tables, Liberty, direct runs | DC and transient table playback, step responses, model-card hand values, pin capacitance against the devices | `ebbcurrent.verify`, `ebbcurrent.bench` |
+| Cell characterisation | arc states, the kit Liberty's header values and index grids, device fits | delay, transition, input charge and output current vectors on refined grids | `ebbcurrent.kitlib`, `ebbcurrent.characterise`, `ebbcurrent.ccs` |
+| Liberty | characterised cells, the kit LEF's areas, `signoff/excluded.toml` | `build/lib/ebbcurrent__tt_025C_1v80.lib` (NLDM, CCS output current, receiver capacitance) and its clkinv_8 sample | `ebbcurrent.liberty` |
+| Verification | tables, Liberty, direct runs | DC and transient table playback, step responses, model-card hand values, pin capacitance against the devices, CCS rebuild and receiver capacitance against direct runs | `ebbcurrent.verify`, `ebbcurrent.bench` |
 
 `ebbcurrent.stages` runs the stages in order and `ebbcurrent.cli` parses the commands.
 
@@ -28,7 +28,7 @@ Each distinct (model, W, L) is swept once per corner with the body at its rail. 
 
 ### 1.2 Cell characterisation
 
-The function of each cell comes from an ngspice DC run over every input vector, reduced with sympy's SOPform. Each input, output and side state in which the output follows the input is one arc state, written as its own timing group with `when` and `sdf_cond`. One deck runs a cell's arc states over the whole grid and the centres of its grid cells, one transient a point with the input rising and then falling, through 0 V sources that give the load current and the input charge. The first grid is the kit's index_1 and the cell's own index_2, and a grid cell whose centre misses the interpolated table by more than half of max(5%, 2 ps) gets both midpoints added, three passes at most. A cell that still misses is left out of the Liberty by `signoff/excluded.toml` and stands in `signoff/pending`.
+The function of each cell comes from an ngspice DC run over every input vector, reduced with sympy's SOPform. Each input, output and side state in which the output follows the input is one arc state, written as its own timing group with `when` and `sdf_cond`. One deck runs a cell's arc states over the whole grid and the centres of its grid cells, one transient a point with the input rising and then falling, through 0 V sources that give the load current and the input charge. Each grid point also gives an output current vector (10 to 20 points placed on the output voltage from 1% to 99% of the swing, the current into the load at each) and, per input pin, the receiver capacitance of each half of the input swing. The first grid is the kit's index_1 and the cell's own index_2, and a grid cell whose centre misses the interpolated table, or the CCS waveform rebuilt there, by more than half of max(5%, 2 ps) gets both midpoints added, three passes at most. A cell that still misses is left out of the Liberty by `signoff/excluded.toml` and stands in `signoff/pending`.
 
 Only the sample `lib/ebbcurrent_sample__tt_025C_1v80.lib` (clkinv_8 alone) is committed, and sign-off holds it equal to a fresh build. The datasheet of Release 2 is `doc/release2.rst`.
 
