@@ -44,6 +44,7 @@ The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds 
 |---|---|
 | ngspice 45 | every simulation |
 | signoff | sign-off of the Liberty, the benches and the specification rows |
+| sta (OpenSTA 3.1.0) | the ccs bench's record of OpenSTA's ccs_ceff delays |
 | Python 3.11 or later with venv | the package and its tests |
 
 Two commands do the whole set-up:
