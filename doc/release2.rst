@@ -211,7 +211,7 @@ The last row times clkinv_8 at each of its centres with OpenSTA's ccs_ceff calcu
 6 Receiver capacitance
 ======================
 
-Each input pin carries ``receiver_capacitance1_rise`` and ``_fall`` and ``receiver_capacitance2_rise`` and ``_fall`` against input_net_transition, on the cell's refined slews. C1 is the input charge of the first half of the input swing over half of VDD and C2 that of the second half, taken in the pin's first arc state at the grid's middle load. Their values at the slowest slew are listed below.
+Each input pin carries ``receiver_capacitance1_rise`` and ``_fall`` and ``receiver_capacitance2_rise`` and ``_fall`` against input_net_transition, on the cell's refined slews. C1 is the input charge of the first half of the input swing over half of VDD and C2 that of the second half, taken in the pin's first arc state at the grid's middle load. Their values at the slowest slew are listed below beside the sum of Cg W of the devices whose gates the pin drives (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -221,43 +221,51 @@ Each input pin carries ``receiver_capacitance1_rise`` and ``_fall`` and ``receiv
      - C2 rise (fF)
      - C1 fall (fF)
      - C2 fall (fF)
+     - Sum of Cg W (fF)
    * - clkinv_8 A
      - 19.716
      - 16.238
      - 13.235
      - 22.699
+     - 16.253
    * - nand2_1 A
      - 2.051
      - 2.060
      - 1.655
      - 2.455
+     - 1.821
    * - nand2_1 B
      - 2.102
      - 1.941
      - 1.652
      - 2.331
+     - 1.821
    * - buf_1 A
      - 1.757
      - 1.523
      - 1.325
      - 1.954
+     - 1.453
    * - nor3_1 A
      - 2.064
      - 1.974
      - 1.662
      - 2.405
+     - 1.821
    * - nor3_1 B
      - 2.093
      - 1.951
      - 1.654
      - 2.410
+     - 1.821
    * - nor3_1 C
      - 2.147
      - 1.965
      - 1.635
      - 2.461
+     - 1.821
 
-The halves differ because the output swings during the second half of a rising input and during the first half of a falling one, and the gate-drain charge follows it. The receiver bench runs each pin directly at the middle of every slew interval and compares C1 and C2 interpolated there. The seven pins hold one of 10 fF or more (clkinv_8 A) and six under it. The worst small pin is nand2_1 A, whose receiver_capacitance2_rise at 162.4 ps is 2.0305 fF written against 2.0830 fF direct (``receiver.small_pins_worst_ff`` 0.052, at most 0.25). The worst large pin is clkinv_8 A, whose receiver_capacitance2_fall at 142.5 ps is 19.3831 fF against 19.3097 fF (``receiver.large_pins_worst_ff`` 0.073, at most 1.0).
+Each half lies within 0.8 to 1.4 times the gate capacitance of the devices. The halves differ because the output swings mostly during the second half of a rising input and during the first half of a falling one, and the gate-drain charge follows it. The receiver bench runs each pin directly at the middle of every slew interval and compares C1 and C2 interpolated there. The seven pins hold one of 10 fF or more (clkinv_8 A) and six under it. The worst small pin is nand2_1 A, whose receiver_capacitance2_rise at 162.4 ps is 2.0305 fF written against 2.0830 fF direct (``receiver.small_pins_worst_ff`` 0.052, at most 0.25). The worst large pin is clkinv_8 A, whose receiver_capacitance2_fall at 142.5 ps is 19.3831 fF against 19.3097 fF (``receiver.large_pins_worst_ff`` 0.073, at most 1.0).
 
 7 Sign-off
 ==========
@@ -355,36 +363,38 @@ The cost of the main job, measured by ``make bench`` from an empty and from a fu
      - 7
      - 7
      - 575267
-     - 34.2
-     - 9.9
-     - 6.90
-     - 970
+     - 36.4
+     - 11.2
+     - 6.50
+     - 994
    * - cold
      - library build
      - 26
      - 26
-     - 6936590
-     - 281.7
-     - 314.9
-     - 1.79
-     - 970
+     - 7371134
+     - 336.1
+     - 363.8
+     - 1.85
+     - 994
    * - cold
      - main job
      - 46
      - 46
-     - 7937055
-     - 517.4
-     - 510.4
-     - 2.03
-     - 970
+     - 8371599
+     - 614.2
+     - 597.4
+     - 2.06
+     - 994
    * - warm
      - library build
      - 26
      - 0
      - 0
-     - 13.8
+     - 26.6
      - 0
      - n/a
-     - 466
+     - 499
 
-The ideal is the sum of ngspice's analysis times over two workers, and the peak is the resident memory of the whole process tree. The library build's ratio of 1.79 misses the target of 1.5. About 5 s of model loading falls on each of its 26 decks (four of them the function decks, which simulate almost nothing), and each refinement pass waits for its slowest deck before the next pass can start, so a worker idles at the end of every pass. The miss stands in ``signoff/pending``. The written Liberty is 101.0 kB. These figures were measured on an 8-core machine by ``make bench``.
+The ideal is the sum of ngspice's analysis times over two workers, and the peak is the resident memory of the whole process tree. The library build's ratio of 1.85 misses the target of 1.5. About 5 s of model loading falls on each of its 26 decks (four of them the function decks, which simulate almost nothing), and each refinement pass waits for its slowest deck before the next pass can start, so a worker idles at the end of every pass. The miss stands in ``signoff/pending``. The written Liberty is 2020.6 kB with its current vectors, and the committed clkinv_8 sample 394 kB. These figures were measured by ``make bench`` on a clean clone on an 8-core machine while a CI run and a library build shared it, so the wall times are long by an unknown share.
+
+The CI run of this library (``bash .ci/run`` on a clean clone with an empty HOME) took 1130 s, of which ``make test`` took 1079 s: the unit tests 156 s, the library build 357 s and sign-off's checks, benches and five faults the rest.
