@@ -30,9 +30,10 @@ venv: $(STAMP)
 run: $(STAMP)
 	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
 
-# the Liberty and its clkinv_8 sample, from the cache where it holds the runs
+# the Liberty and its clkinv_8 sample, from the cache where it holds the runs; the
+# cells that signoff/excluded.toml leaves out are simulated by make run alone
 lib: $(STAMP)
-	$(BIN)/python -m ebbcurrent lib --corner $(CORNER)
+	$(BIN)/python -m ebbcurrent lib --corner $(CORNER) --skip-excluded
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
@@ -42,7 +43,7 @@ lib: $(STAMP)
 test: $(STAMP)
 	$(BIN)/python -m pytest
 	rm -rf build/cache build/runs build/tables build/lib
-	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
+	$(BIN)/python -m ebbcurrent run --corner $(CORNER) --skip-excluded
 	status=0; \
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG) || status=1; \
 	$(BIN)/python -m ebbcurrent pending signoff/pending --config $(CONFIG) \

@@ -322,3 +322,57 @@ The Release 2 part of the plan was reviewed once before its design work, by a re
      - serious
      - Designs and paths use only the cells that the written Liberty holds; an excluded inverter, NAND2 or buffer fails the mapping check with that reason
      - step 2.4 (``plan:mapping:yosys``); the writer's exclusion list is built now (``tests/test_liberty.py::test_dropped_state_is_not_written``, ``tests/test_stages.py``)
+
+8 Review of the cells left out of CI
+====================================
+
+With all eight cells the library took about 73 minutes from an empty cache on two workers, and fa_1 alone about 5300 s of ngspice analysis, while fa_1 still missed half the allowance after three passes (0.516) and so is excluded by the rule of refinement. The change proposed that ``make run`` measure every cell, that CI leave unsimulated the cells that ``signoff/excluded.toml`` leaves out, and that nothing else move out of CI. It was reviewed before it was built, by a reviewer who saw only the requirements, the measured facts and the change. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A seven-cell ``[library]`` list fails on fa_1's pending row
+     - Sign-off reports ``CELL/tt/present`` only for the cells that ``[library]`` lists, so with seven it ends FAIL on a row under which nothing fails, and without the row fa_1 stands on no list
+     - serious
+     - ``[library]`` keeps all eight cells and only the written Liberty leaves fa_1 out, so sign-off ends OPEN on fa_1's row
+     - CI's sign-off log (``OPEN liberty`` with ``ebbcurrent:liberty:sky130_fd_sc_hd__fa_1/tt/present``)
+   * - 2
+     - The writer faults would rebuild fa_1 from nothing
+     - ``make lib`` in sign-off's copy, whose cache holds seven cells, would characterise all eight and pass the build time-out
+     - serious
+     - ``make lib`` and CI's ``make test`` pass ``--skip-excluded``, so a fault build writes CI's cells from the copied cache
+     - the faults check in CI, whose two writer faults rebuild in minutes
+   * - 3
+     - CI stopped checking the exclusion list
+     - fa_1 misses by 0.04 ps, so an edit to the CCS placement can make it pass or break it unseen, and a wrong entry would let CI skip any cell
+     - serious
+     - Each entry holds the digest of the measuring sources, simulator, models and kit files that ``python -m ebbcurrent lib`` over every cell prints; a run that skips listed cells fails before it simulates when the digest differs, and the run over every cell fails until the entries are renewed
+     - ``tests/test_stages.py::test_stale_entry_fails_and_a_current_one_passes`` and ``::test_digest_follows_the_measuring_sources``
+   * - 4
+     - The seven-cell budget was not shown on two cores
+     - Sign-off runs its benches as many at a time as the machine has cores, so a time measured on eight cores says little of CI's two
+     - moderate
+     - The CI time is measured with ``taskset -c 0,1 bash .ci/run`` and stated step by step in the datasheet
+     - the datasheet's run cost section
+   * - 5
+     - Arc exclusions did not work
+     - A cell whose only miss was a listed arc still counted as failed, and an arc entry on a passing state was dropped unchecked
+     - moderate
+     - Misses are judged by state, a listed state must miss, and a cell whose misses all lie in listed states is written without them
+     - ``tests/test_stages.py::test_a_missing_arc_is_dropped_and_the_cell_written`` and ``::test_a_listed_arc_that_passes_or_does_not_exist_fails``
+   * - 6
+     - Some records were stale
+     - ``plan:ccs:index-points`` named nor3_1 alone, ``plan:mapping:yosys`` still marked fa_1 dont_use, and the two copies of fa_1's error were unrelated
+     - minor
+     - Both rows renewed, and a test holds each excluded cell to a pending row with the same error
+     - ``tests/test_stages.py::test_each_left_out_cell_stands_in_pending_with_its_error``
+
+The reviewer also found these cases sound: mapping keeps its inverter, NAND2 and buffer; the clkinv_8 sample is the same with seven or eight cells; fa_1's row passes the gate rule; the ccs and receiver gates still cover every written cell; and fa_1's 0.516 is a refinement miss under the accuracy bound of 1, so excluding it hides no gate failure.

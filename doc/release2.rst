@@ -12,38 +12,40 @@ The figures of sections 3 to 6 come from ``python -m ebbcurrent lib --corner tt`
 2 Cells and arc states
 ======================
 
-The function of each cell is taken from one ngspice DC run over every input vector. An output above 90% of VDD reads 1, one below 10% reads 0, and any other level stops the build with the cell, the vector and the voltage. The truth table is reduced with sympy's SOPform. For each input, output and side state of the other inputs in which the output follows the input, one arc state is formed and written as its own timing group, with ``when`` and ``sdf_cond`` naming the side state. The cells of the library and their arc states are listed below.
+The function of each cell is taken from one ngspice DC run over every input vector. An output above 90% of VDD reads 1, one below 10% reads 0, and any other level stops the build with the cell, the vector and the voltage. The truth table is reduced with sympy's SOPform. For each input, output and side state of the other inputs in which the output follows the input, one arc state is formed and written as its own timing group, with ``when`` and ``sdf_cond`` naming the side state. The eight cells hold 40 arc states, listed below with their functions.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Function
-     - Arc state
-     - Sense
-     - when
-   * - sky130_fd_sc_hd__clkinv_8
+     - Arc states (when), sense
+   * - clkinv_8
      - Y = !A
-     - A to Y
-     - negative_unate
-     - (none)
-   * - sky130_fd_sc_hd__buf_1
+     - A to Y, negative_unate
+   * - buf_1
      - X = A
-     - A to X
-     - positive_unate
-     - (none)
-   * - sky130_fd_sc_hd__nand2_1
+     - A to X, positive_unate
+   * - nand2_1
      - Y = !A | !B
-     - A to Y, B to Y
-     - negative_unate
-     - B, A
-   * - sky130_fd_sc_hd__nor3_1
+     - A to Y (B), B to Y (A), negative_unate
+   * - nor3_1
      - Y = !A&!B&!C
-     - A, B and C to Y
-     - negative_unate
-     - !B&!C, !A&!C, !A&!B
+     - A to Y (!B&!C), B to Y (!A&!C), C to Y (!A&!B), negative_unate
+   * - a21oi_2
+     - Y = (!A1&!B1) | (!A2&!B1)
+     - A1 to Y (A2&!B1), A2 to Y (A1&!B1), B1 to Y (!A1&!A2, !A1&A2, A1&!A2), negative_unate
+   * - mux2i_1
+     - Y = (!A0&!S) | (!A1&S)
+     - A0 to Y (!A1&!S, A1&!S) and A1 to Y (!A0&S, A0&S), negative_unate; S to Y (!A0&A1) negative_unate and (A0&!A1) positive_unate
+   * - xnor2_1
+     - Y = (A&B) | (!A&!B)
+     - A to Y (!B) and B to Y (!A) negative_unate; A to Y (B) and B to Y (A) positive_unate
+   * - fa_1
+     - COUT = (A&B) | (A&CIN) | (B&CIN); SUM = (A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)
+     - to COUT, positive_unate in the six states where the other two inputs differ; A, B and CIN to SUM, positive_unate where the other two are equal and negative_unate where they differ (12 states)
 
-The ``sdf_cond`` of each state names the same levels in SDF form, for example ``B == 1'b1``. The path is built for all eight cells of the release, and a test on truth tables alone holds their count at 40 states.
+The ``sdf_cond`` of each state names the same levels in SDF form, for example ``B == 1'b1``. The non-unate arcs (mux2i_1 S, xnor2_1 A and B, fa_1 to SUM) are written as one unate group for each state, so each group's sense holds in its ``when`` state, which a test checks from the truth tables alone.
 
 3 Characterisation and grids
 ============================

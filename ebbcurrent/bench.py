@@ -264,8 +264,7 @@ def bench_receiver(lib):
             raise SystemExit(f"bench: {pin.cell} pin {pin.pin} has no receiver_capacitance")
         plan = plans[pin.cell]
         state = plan.logic.first_state(pin.pin)
-        timing = states[(pin.cell, state.label)]
-        load = timing.loads[len(timing.loads) // 2]
+        load = plan.grid.loads[len(plan.grid.loads) // 2]
         middles = [characterise.six_digits(0.5 * (low + high))
                    for low, high in zip(pin.slews, pin.slews[1:])]
         todo.append((plan, state, [characterise.Request(slew, load) for slew in middles]))
@@ -286,6 +285,11 @@ def bench_receiver(lib):
 
     stream = _Commented(sys.stdout)
     worst = verify.receiver_worst(errors)
+    classes = {kind: sorted({(entry.cell, entry.pin) for entry in errors if entry.kind == kind})
+               for kind in worst}
+    print(f"{len(written.pins)} input pins: {len(classes['small'])} under 10 fF, "
+          f"{len(classes['large'])} of 10 fF and more "
+          f"({', '.join(f'{cell} {pin}' for cell, pin in classes['large'])})", file=stream)
     for kind, entry in worst.items():
         print(f"{kind} pins: worst {entry.cell} {entry.pin} {entry.group} at "
               f"{entry.slew * 1e12:.4g} ps, written {entry.written * 1e15:.4f} fF, direct "

@@ -24,6 +24,7 @@ QUARTER       = 4                     # a deck holds at most a quarter of a stag
 VECTOR_SPAN   = (0.01, 0.99)          # shares of the swing that a CCS vector covers
 VECTOR_POINTS = (10, 20)              # least and most time points of a vector
 VECTOR_CHARGE = 0.01                  # share, a vector's charge against C (V_last - V_first)
+TURN_MARGIN   = 1e-4                  # share past a last turn where a late vector starts
 INDEX_SHARE   = 0.01                  # a vector's own rebuild against its run,
 INDEX_FLOOR   = 0.5e-12               # s, max(1%, 0.5 ps)
 RAILS         = {+1: "VGND", -1: "VPWR"}
@@ -438,14 +439,46 @@ def index_tolerance(simulated):
     return max(INDEX_SHARE * abs(simulated), INDEX_FLOOR)
 
 
+def last_turn(time, v_out, origin, target, start, end):
+    """Share of the swing at the output's last turn before its final 50% crossing.
+
+    An output that glitches toward its target and comes back (xnor2_1 at a
+    fast slew) can stay more than 1% from its rail until it switches, and a
+    vector then starts at that turn, which is its last departure.
+    """
+    inside = (time >= start) & (time <= end)
+    progress = (v_out[inside] - origin) / (target - origin)
+    middle = np.nonzero((progress[:-1] < 0.5) & (progress[1:] >= 0.5))[0]
+    if len(middle) == 0:
+        return 0.0
+    before = progress[:middle[-1] + 1]
+    turns = np.nonzero((before[1:-1] <= before[:-2]) & (before[1:-1] <= before[2:]))[0]
+    return float(before[turns[-1] + 1]) if len(turns) else float(before[0])
+
+
+def _split_share(time, v_out, i_out, times, currents, shares, interval, origin, target):
+    """Level that splits an interval where the current strays furthest from the line
+    between its ends, or its middle where the output is not monotonic there."""
+    inside = (time > times[interval]) & (time < times[interval + 1])
+    if np.count_nonzero(inside) > 0:
+        line = np.interp(time[inside], times[interval:interval + 2], currents[interval:interval + 2])
+        farthest = int(np.argmax(np.abs(i_out[inside] - line)))
+        share = (v_out[inside][farthest] - origin) / (target - origin)
+        low, high = shares[interval], shares[interval + 1]
+        if low + 1e-6 * (high - low) < share < high - 1e-6 * (high - low):
+            return float(share)
+    return 0.5 * (shares[interval] + shares[interval + 1])
+
+
 def ccs_vector(time, v_out, i_out, origin, target, load, start, end, measured, where):
     """Time points placed on the output voltage and the load current there.
 
     measured holds the input's threshold time, the delay, the transition, the
     threshold shares of the swing and the derate. A point is the last
     crossing of its level, because a fast input first kicks the output past
-    its starting rail through the gate-drain overlap. Points are added at the
-    middle of the interval whose trapezoid carries the most charge error
+    its starting rail through the gate-drain overlap. A point is added where
+    the current strays furthest from a straight line in the interval whose
+    trapezoid carries the most charge error
     (once the whole charge is within 1%, among the intervals before the
     threshold that the vector's own rebuild misses) until the current, linear
     between points, carries C (V_last - V_first) within 1% and the rebuild
@@ -456,6 +489,11 @@ def ccs_vector(time, v_out, i_out, origin, target, load, start, end, measured, w
     reference, delay, transition, shares_wanted, derate = measured
     rising = target > origin
     shares = vector_shares(VECTOR_POINTS[0])
+    turn = last_turn(time, v_out, origin, target, start, end)
+    if turn > shares[0]:
+        shares = list(turn + (np.array(shares) - shares[0]) * (shares[-1] - turn)
+                      / (shares[-1] - shares[0]))
+        shares[0] += TURN_MARGIN
     best = None
     while True:
         levels = [origin + share * (target - origin) for share in shares]
@@ -492,7 +530,8 @@ def ccs_vector(time, v_out, i_out, origin, target, load, start, end, measured, w
         if missed and abs(error) <= VECTOR_CHARGE:
             reach = max(1, int(np.searchsorted(shares, max(missed))))
         worst = int(np.argmax(np.abs(pieces - exact)[:reach]))
-        shares.insert(worst + 1, 0.5 * (shares[worst] + shares[worst + 1]))
+        shares.insert(worst + 1, _split_share(time, v_out, i_out, times, currents, shares, worst,
+                                              origin, target))
     if best is None:
         raise CharacteriseError(f"{where}: {len(shares)} CCS points carry the load charge only "
                                 f"within {100 * error:+.2f}%")

@@ -27,9 +27,14 @@ def command_tables(arguments):
 
 def _library(arguments, header, build, kinds):
     start = time.perf_counter()
-    found = stages.library_stage(arguments.corner, header, build, kinds)
+    found = stages.library_stage(arguments.corner, header, build, kinds,
+                                 skip_excluded=arguments.skip_excluded)
     print(f"library: {len(found.views)} cells written to {found.path}, sample {found.sample}, "
           f"{time.perf_counter() - start:.1f} s wall")
+    print(f"measuring digest {stages.measurement_digest(arguments.corner, header)}")
+    for name in found.skipped:
+        print(f"library: {name} not simulated, left out by {stages.EXCLUDED} "
+              f"({found.exclusions.cells[name]})")
     stages.print_library(found)
     folder = build / stages.REPORTS
     folder.mkdir(parents=True, exist_ok=True)
@@ -188,7 +193,8 @@ def _timed_run(corner_name, build):
     start = time.perf_counter()
     peak = 0
     with tempfile.TemporaryFile("w+") as output:
-        process = subprocess.Popen([sys.executable, "-m", "ebbcurrent", "run", "--corner", corner_name],
+        process = subprocess.Popen([sys.executable, "-m", "ebbcurrent", "run", "--corner", corner_name,
+                                    "--skip-excluded"],
                                    env=environ, stdout=output, stderr=subprocess.STDOUT)
         while process.poll() is None:
             peak = max(peak, _tree_rss(process.pid))
@@ -257,10 +263,14 @@ def main(argv=None):
     run = commands.add_parser("run", help="device tables, playback, fits, studies and the library")
     run.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     run.add_argument("--reports", help="folder that also gets the histograms and figures")
+    run.add_argument("--skip-excluded", action="store_true",
+                     help="leave unsimulated the cells that signoff/excluded.toml leaves out")
     run.set_defaults(handler=command_run)
 
     lib = commands.add_parser("lib", help="device tables and the Liberty of the library cells")
     lib.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    lib.add_argument("--skip-excluded", action="store_true",
+                     help="leave unsimulated the cells that signoff/excluded.toml leaves out")
     lib.set_defaults(handler=command_lib)
 
     sweep = commands.add_parser("tables", help="device sweeps and table files only")

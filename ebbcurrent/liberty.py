@@ -136,6 +136,7 @@ def cell_view(plan, area, vdd, dropped=()):
 class Exclusions:
     cells: dict                       # cell -> measured error
     arcs: dict                        # (cell, arc state label) -> measured error
+    measured: dict = field(default_factory=dict)   # entry name -> digest of what measured it
 
 
 def read_exclusions(path):
@@ -150,8 +151,9 @@ def read_exclusions(path):
     unknown = set(data) - {"cell", "arc"}
     if unknown:
         raise LibertyError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
-    cells, arcs = {}, {}
-    for kind, wanted in (("cell", ("name", "error")), ("arc", ("cell", "state", "error"))):
+    cells, arcs, measured = {}, {}, {}
+    for kind, wanted in (("cell", ("name", "error", "measured")),
+                         ("arc", ("cell", "state", "error", "measured"))):
         for entry in data.get(kind, []):
             if set(entry) != set(wanted) or not all(isinstance(entry[key], str) and entry[key].strip()
                                                     for key in wanted):
@@ -162,9 +164,11 @@ def read_exclusions(path):
                                    "must state what was measured")
             if kind == "cell":
                 cells[entry["name"]] = entry["error"]
+                measured[entry["name"]] = entry["measured"]
             else:
                 arcs[(entry["cell"], entry["state"])] = entry["error"]
-    return Exclusions(cells, arcs)
+                measured[f"{entry['cell']} {entry['state']}"] = entry["measured"]
+    return Exclusions(cells, arcs, measured)
 
 
 # ------------------------------------------------------------------------------

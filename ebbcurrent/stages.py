@@ -2,6 +2,7 @@
 #  stages.py  the stages of the main job, in order
 # ==============================================================================
 
+import hashlib
 import os
 import sys
 import time
@@ -326,6 +327,10 @@ LIBRARY_CELLS = (
     "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__buf_1",
     "sky130_fd_sc_hd__nor3_1",
+    "sky130_fd_sc_hd__a21oi_2",
+    "sky130_fd_sc_hd__mux2i_1",
+    "sky130_fd_sc_hd__xnor2_1",
+    "sky130_fd_sc_hd__fa_1",
 )
 SAMPLE_CELL = "sky130_fd_sc_hd__clkinv_8"
 EXCLUDED    = Path("signoff") / "excluded.toml"
@@ -339,6 +344,7 @@ class Library:
     path: Path
     sample: Path
     header: object
+    skipped: list = field(default_factory=list)   # listed cells left unsimulated
 
 
 def library_paths(build, conditions):
@@ -348,14 +354,24 @@ def library_paths(build, conditions):
 
 
 def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, excluded=EXCLUDED,
-                  source=None):
-    """Function, arc states, refined NLDM tables and the Liberty of the library cells."""
+                  source=None, skip_excluded=False):
+    """Function, arc states, refined tables and the Liberty of the library cells.
+
+    With skip_excluded the cells that the exclusion list leaves out are not
+    simulated, which holds only while the list was measured by this very
+    characterisation.
+    """
     vdd = spice.corner(corner_name).vdd
+    exclusions = liberty.read_exclusions(excluded)
+    digest = measurement_digest(corner_name, header)
+    if skip_excluded:
+        check_measured(exclusions, digest, excluded)
+    skipped = [name for name in names if skip_excluded and name in exclusions.cells]
+    names = [name for name in names if name not in skipped]
     kit_path = kitlib.kit_liberty_path(corner_name)
     kit_header = kitlib.read_header(kit_path)
     kit_cells = kitlib.read_cells(kit_path, names)
     areas = kitlib.lef_areas(kitlib.kit_lef_path(), names)
-    exclusions = liberty.read_exclusions(excluded)
 
     # logic and drive
     netlists = {name: netlist.read_cell(name) for name in names}
@@ -369,12 +385,11 @@ def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, exclud
     plans = []
     for name in names:
         kit = kit_cells[name]
+        # A cell has one grid, so a cell whose outputs end at different kit
+        # loads (fa_1) takes the index of the output that reaches furthest.
         outputs = logic[name].outputs
-        loads = {kit.index_2[output] for output in outputs}
-        if len(loads) != 1:
-            raise characterise.CharacteriseError(
-                f"{name}: its outputs have different kit load indices, and a cell has one grid")
-        grid = characterise.Grid.rounded(kit.index_1, kit.index_2[outputs[0]])
+        widest = max(outputs, key=lambda output: kit.index_2[output][-1])
+        grid = characterise.Grid.rounded(kit.index_1, kit.index_2[widest])
         plans.append(characterise.CellPlan(netlists[name], logic[name],
                                            characterise.drive(netlists[name], device_fits), grid,
                                            thresholds=thresholds, vdd=vdd))
@@ -383,8 +398,12 @@ def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, exclud
     characterise.refine(plans, lambda active: characterise.run_pass(
         active, corner_name, header, kit_header.driver_waveform, thresholds, build))
 
+    # A run of every cell has just measured the listed misses, so it is the
+    # one that may renew their digests.
     views = [liberty.cell_view(plan, areas[plan.cell.name], vdd, dropped)
              for plan, dropped in written(plans, exclusions, excluded)]
+    if not skip_excluded:
+        check_measured(exclusions, digest, excluded)
 
     # library and sample
     source = source or f"python -m ebbcurrent lib --corner {corner_name}"
@@ -392,31 +411,74 @@ def library_stage(corner_name, header, build, kinds, names=LIBRARY_CELLS, exclud
     liberty.write(path, path.stem, views, kit_header, corner_name, source)
     liberty.write(sample, sample.stem, [view for view in views if view.name == SAMPLE_CELL],
                   kit_header, corner_name, source)
-    return Library(plans, views, exclusions, path, sample, kit_header)
+    return Library(plans, views, exclusions, path, sample, kit_header, skipped)
 
 
 def written(plans, exclusions, excluded=EXCLUDED):
     """The plans to write, each with the arc states it leaves out.
 
-    The exclusion list must name exactly the cells that still miss after the
-    last pass, so that a cell is never dropped or kept unseen.
+    The exclusion list must name exactly what still misses after the last
+    pass: a listed arc state must miss, a cell whose misses all lie in listed
+    states is written without them, and a cell with any other miss must be
+    listed whole. So nothing is dropped or kept unseen.
     """
     names = {plan.cell.name for plan in plans}
-    failed = {plan.cell.name for plan in plans if not plan.done}
     listed = set(exclusions.cells) & names
+    failed = set()
+    for plan in plans:
+        labels = {state.label for state in plan.logic.states}
+        arcs = {state for cell_name, state in exclusions.arcs if cell_name == plan.cell.name}
+        missing = {entry[1] for entry in plan.misses}
+        for state in sorted(arcs):
+            if state not in labels:
+                raise characterise.CharacteriseError(f"{excluded} names arc state {state} of "
+                                                     f"{plan.cell.name}, which has no such state")
+            if state not in missing and plan.cell.name not in listed:
+                raise characterise.CharacteriseError(f"{excluded} lists arc state {state} of "
+                                                     f"{plan.cell.name}, which meets its bound")
+        if missing - arcs:
+            failed.add(plan.cell.name)
     if failed != listed:
-        detail = "; ".join(f"{plan.cell.name} worst centre {plan.worst[0]:.2f} of the allowance"
+        detail = "; ".join(f"{plan.cell.name} worst centre {plan.worst[0]:.3f} of the allowance"
                            for plan in plans if plan.cell.name in failed ^ listed)
         raise characterise.CharacteriseError(
             f"{excluded} lists {sorted(listed) or 'no cell'}, while the cells that miss after "
             f"{characterise.PASSES} passes are {sorted(failed) or 'none'} ({detail})")
-    for cell_name, state in exclusions.arcs:
-        plan = next((plan for plan in plans if plan.cell.name == cell_name), None)
-        if plan is not None and state not in {item.label for item in plan.logic.states}:
-            raise characterise.CharacteriseError(f"{excluded} names arc state {state} of "
-                                                 f"{cell_name}, which has no such state")
     return [(plan, {state for cell_name, state in exclusions.arcs if cell_name == plan.cell.name})
             for plan in plans if plan.cell.name not in listed]
+
+
+# ------------------------------------------------------------------------------
+#  What measured an exclusion
+# ------------------------------------------------------------------------------
+
+# Sources whose change can move a cell's measured miss; a listed entry holds
+# the digest of them, with the simulator, models and kit files, as measured.
+MEASURING_SOURCES = ("spice.py", "netlist.py", "devices.py", "tables.py", "fits.py", "cells.py",
+                     "kitlib.py", "characterise.py", "ccs.py", "stages.py",
+                     "decks/device_sweep.sp", "decks/cell_logic.sp", "decks/cell_arcs.sp")
+
+
+def measurement_digest(corner_name, header, package=None):
+    """Digest of the sources, simulator, models and kit files that measure a cell."""
+    package = Path(package or Path(__file__).parent)
+    parts = [spice.ngspice_version()]
+    parts += [hashlib.sha256(Path(path).read_bytes()).hexdigest()
+              for path in spice.model_files(header)]
+    kit_files = [kitlib.kit_liberty_path(corner_name), netlist.cell_path(LIBRARY_CELLS[0])]
+    for path in [package / name for name in MEASURING_SOURCES] + kit_files:
+        parts.append(f"{Path(path).name} {hashlib.sha256(Path(path).read_bytes()).hexdigest()}")
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
+
+
+def check_measured(exclusions, digest, excluded=EXCLUDED):
+    """Every entry of the exclusion list must come from the characterisation in hand."""
+    stale = [f"{name} ({measured})" for name, measured in exclusions.measured.items()
+             if measured != digest]
+    if stale:
+        raise characterise.CharacteriseError(
+            f"{excluded}: {', '.join(stale)} measured by another characterisation, this one is "
+            f"{digest}; run make run, which measures every cell, and renew the entries")
 
 
 def print_library(found, stream=sys.stdout):

@@ -389,3 +389,49 @@ def test_step_rule_matches_a_quarter_step(nor3, slew, load):
     for one, other in zip(coarse, fine):
         assert one.delay == pytest.approx(other.delay, rel=0.01, abs=0.1e-12)
         assert one.transition == pytest.approx(other.transition, rel=0.01, abs=0.1e-12)
+
+
+# ------------------------------------------------------------------------------
+#  CCS vector points
+# ------------------------------------------------------------------------------
+
+def _falling(time, points):
+    """A falling output through the given (time, volts) corners, and its load current."""
+    volts = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    return volts, np.gradient(volts, time) * 2e-15
+
+
+def test_last_turn_of_a_clean_edge_is_its_start():
+    time = np.linspace(0, 200e-12, 4001)
+    volts, _ = _falling(time, [(0, VDD), (20e-12, VDD), (80e-12, 0.0), (200e-12, 0.0)])
+    assert characterise.last_turn(time, volts, VDD, 0.0, 10e-12, 200e-12) == pytest.approx(0.0)
+
+
+def test_glitch_moves_the_vector_start_to_the_last_turn():
+    # dips 8% toward the target, comes back to 1.3% and then falls
+    time = np.linspace(0, 300e-12, 6001)
+    corners = [(0, VDD), (10e-12, VDD), (30e-12, 0.92 * VDD), (50e-12, 0.987 * VDD),
+               (150e-12, 0.0), (300e-12, 0.0)]
+    volts, current = _falling(time, corners)
+    turn = characterise.last_turn(time, volts, VDD, 0.0, 10e-12, 300e-12)
+    assert turn == pytest.approx(0.013, abs=1e-4)
+    measured = (15e-12, 0.0, 0.0, (0.5, 0.2, 0.8), 1.0)
+    times, currents, error, _ = characterise.ccs_vector(time, volts, current, VDD, 0.0, 2e-15,
+                                                        10e-12, 300e-12, measured, "glitch")
+    assert times[0] == pytest.approx(50e-12, abs=0.1e-12)
+    assert abs(error) <= characterise.VECTOR_CHARGE
+
+
+def test_split_share_at_the_current_stray_and_at_the_middle():
+    time = np.linspace(0, 100e-12, 1001)
+    volts = np.linspace(0, VDD, 1001)
+    current = np.where(time > 70e-12, 5e-6, 1e-6)            # a step at 70 ps
+    share = characterise._split_share(time, volts, current, np.array([0.0, 100e-12]),
+                                      np.array([1e-6, 5e-6]), [0.0, 1.0], 0, 0.0, VDD)
+    assert share == pytest.approx(0.70, abs=0.002)
+
+    # where the output moves back inside the interval, the level splits it in the middle
+    back = np.concatenate([np.linspace(0, 0.9 * VDD, 501), np.linspace(0.9 * VDD, 0.5 * VDD, 500)])
+    share = characterise._split_share(time, back, current, np.array([0.0, 100e-12]),
+                                      np.array([1e-6, 5e-6]), [0.2, 0.4], 0, 0.0, VDD)
+    assert share == pytest.approx(0.3)

@@ -173,11 +173,15 @@ def test_exclusions_read(tmp_path):
     path = tmp_path / "excluded.toml"
     path.write_text('[[cell]]\nname = "sky130_fd_sc_hd__nor3_1"\n'
                     'error = "worst centre 0.61 of the allowance after three passes"\n'
+                    'measured = "0123456789abcdef"\n'
                     '[[arc]]\ncell = "sky130_fd_sc_hd__nand2_1"\nstate = "B_to_Y_A1"\n'
-                    'error = "worst centre 0.55 of the allowance after three passes"\n')
+                    'error = "worst centre 0.55 of the allowance after three passes"\n'
+                    'measured = "fedcba9876543210"\n')
     found = liberty.read_exclusions(path)
     assert list(found.cells) == ["sky130_fd_sc_hd__nor3_1"]
     assert list(found.arcs) == [("sky130_fd_sc_hd__nand2_1", "B_to_Y_A1")]
+    assert found.measured == {"sky130_fd_sc_hd__nor3_1": "0123456789abcdef",
+                              "sky130_fd_sc_hd__nand2_1 B_to_Y_A1": "fedcba9876543210"}
 
 
 def test_project_exclusion_list_reads():
@@ -188,7 +192,8 @@ def test_project_exclusion_list_reads():
     (None, "missing"),
     ("[[cell]\nname = 1\n", "unreadable"),
     ('[[cell]]\nname = "x"\n', "exactly"),
-    ('[[cell]]\nname = "x"\nerror = "slow"\n', "measured"),
+    ('[[cell]]\nname = "x"\nerror = "slow"\nmeasured = "0123"\n', "measured"),
+    ('[[cell]]\nname = "x"\nerror = "worst centre 0.6 after three passes"\n', "exactly"),
     ('[[corner]]\nname = "tt"\n', "unknown"),
 ])
 def test_exclusions_reject(tmp_path, text, match):
