@@ -53,15 +53,15 @@ test: $(STAMP)
 	@begin=$$(date +%s); status=0; \
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG) || status=1; \
 	echo "== sign-off: $$(( $$(date +%s) - begin )) s"; \
-	$(BIN)/python -m ebbcurrent pending signoff/pending --config $(CONFIG) \
-	    --report build/signoff/ebbcurrent/report.json || status=1; \
+	$(BIN)/python -m ebbcurrent pending signoff/pending --config $(CONFIG) --config $(FULL) \
+	    --corner $(CORNER) --report build/signoff/ebbcurrent/report.json || status=1; \
 	exit $$status
 
 # Every cell built and signed off, outside CI, and the record committed from it.
 full: $(STAMP)
 	$(BIN)/python -m ebbcurrent run --corner $(CORNER)
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(FULL) || true
-	$(BIN)/python -m ebbcurrent record --corner $(CORNER) --config $(FULL) \
+	$(BIN)/python -m ebbcurrent record --corner $(CORNER) --config $(FULL) --config $(CONFIG) \
 	    --report build/signoff/ebbcurrent-full/report.json --out reports/signoff_full_$(CORNER).txt
 
 # ------------------------------------------------------------------------------

@@ -531,7 +531,7 @@ Step 2.4 could not land, because the timed-path gate missed at 11.16% through th
      - Charge to 50% at 0.1225 ns and 5.9 fF: 3.69 and 2.74 fF (rise, fall) with A low, 3.00 and 3.23 fF with A high; the A-low value misses the driver check in the A-high state
      - serious
      - The larger charge over every state of the other inputs is written for each edge; the driver check runs in every state, two-sided in the state that sets the value and one-sided in the others, and prints the spread
-     - ``tests/test_characterise.py::test_pin_capacitance_takes_the_larger_state_in_both_orders`` (states 20% apart); ``spec:pins_delay_match_worst_of_bound`` in both configurations; ``tests/test_pins.py`` for the ratio rule, just past the bound on each side, and a swapped edge on clkinv_8
+     - ``tests/test_characterise.py::test_pin_capacitance_takes_the_larger_state_in_both_orders`` (states 20% apart); ``spec:pins_slew_match_worst_of_bound`` in both configurations, from step 2.6 under a constant current (the resistor check of this finding went with the charge to the delay threshold); ``tests/test_pins.py::test_slew_window_just_past_the_bound`` and ``::test_correct_values_pass_and_exchanged_or_doubled_fail`` (clkinv_8)
    * - 20
      - Exclusion rows did not fit two configurations
      - With ``[library]`` naming only the written cells, fa_1's present item never fails, so its row would have to go while the cell must stay listed
@@ -552,3 +552,51 @@ Step 2.4 could not land, because the timed-path gate missed at 11.16% through th
      - ``tests/test_spice.py::test_cache_key`` (a changed input file changes the key)
 
 The minor points of that review are built as it gave them: the receiver and pin capacitance load is the fourth load of the kit cell's own index_2 (``characterise.pin_point``), Yosys runs ``synth -noabc`` before the explicit script (``synth/map.ys``), mapping names each design that it leaves out and why (``tests/test_synth.py::test_design_of_a_cell_outside_the_configuration_is_named``), and the digest of the measuring sources covers the Liberty writer (``tests/test_stages.py::test_digest_follows_the_measuring_sources``).
+
+12 Review of step 2.6 and Release 3
+===================================
+
+Step 2.5 landed with the timed-path gate of the CI sample in ``signoff/pending``, which the rules forbid for an accuracy gate. The revision writes the charge between the slew thresholds as the pin capacitance, proves it with a constant-current check, puts the timed paths in the CI configuration, judges the pending list by key and configuration, and plans Release 3 (extracted netlists, the ss and ff corners and ECSM). It was reviewed once before its design work, by one reviewer who was given the requirements, the plan, sign-off's manual and the measured facts, and who ran sign-off and ngspice on cases of its own. The findings, numbered as in that review, and the test or run that covers each are listed below. The Release 3 parts are not built yet, and each is held open by its row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - No
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Corners in the locked limits file break the lock, unlike_kit and the CI fallback
+     - The lock holds tt alone and must equal the project's copy; sign-off refuses unlike_kit on a corner of an included file, and a tt-only configuration that includes a two-corner file fails with "corner ss has no lib"
+     - serious
+     - The locked file keeps tt, and ss and ff are the project's own ``[[corner]]`` entries in the configuration of every cell, and in CI as far as the measured budget allows
+     - Not built yet: step 3.2, held open by ``plan:release3:corners`` and ``plan:release3:budget``
+   * - 24
+     - unlike_kit alone drops the kit median at ss and ff
+     - With unlike_kit sign-off writes no reference table for the corner, so nothing bounds the median at two of three corners
+     - serious
+     - A corners bench compares the written tables with the kit's at the kit's index points and gates ``kit.median_ss_pct`` and ``kit.median_ff_pct`` at 20%, with the measured reason in the configuration
+     - Not built yet: step 3.2, held open by ``plan:release3:corners``, which defers both figures
+   * - 25
+     - The pending gate rule judged rows by their words
+     - The rows of unbuilt parts named paths, playback and the kit median and would fail although they are gates of nothing built, while a miss written in other words would pass, as ``plan:paths:ci-sample`` did
+     - serious
+     - Rows are judged by key and configuration (``ebbcurrent.pending.Rule``): a ``plan:`` row names the figures that it defers and fails once either configuration holds one, or when it names none; a row under sign-off's keys fails on a gate check or a gate figure of either configuration, except a left-out part that ``signoff/excluded.toml`` lists with the current digest
+     - ``tests/test_pending.py::test_plan_row_fails_once_a_configuration_holds_its_figure``, ``::test_plan_row_passes_while_no_configuration_holds_its_figure``, ``::test_plan_row_deferring_nothing_fails``, ``::test_left_out_cell_and_arc_stand_with_the_current_digest_alone`` (a stale digest fails), ``::test_signoff_row_on_a_gate_spec_row_fails``; ``python -m ebbcurrent pending`` with both configurations in ``make test``
+   * - 26
+     - The plain-netlist and corner-supply faults could not fail the CCS rebuild
+     - The ccs bench's direct runs come from the deck code of the library, so a patch in the netlist include or the supply moves both sides, and a patch of the corner table trips the bench's supply guard, an error exit that is no catch
+     - serious
+     - Both faults patch the main job's choice of netlist file and corner supply, each for one cell at one corner, and must fail sign-off's own arcs check
+     - Not built yet: the plain-netlist fault at step 3.1 (``plan:release3:extracted``) and the corner-supply fault at step 3.2 (``plan:release3:corners``)
+   * - 27
+     - Release 3's CI cost left out its faults and the stretch rows
+     - Two simulation faults re-simulate what they touch from an empty cache, the ss grid runs to 5.0 ns and 2.83 pF, and a paths stretch row without corners runs the paths bench at every corner
+     - serious
+     - Faults are scoped to one cell at one corner and timed, every paths row names corners = ["tt"] in CI, and the CI corners are chosen from a measured run, with a second CI configuration of two cells as the fallback
+     - Not built yet: step 3.2, held open by ``plan:release3:budget``
+
+The minor point of that review, the constant-current check at the fourth slew of the corner's own index_1, is built for tt (``characterise.pin_point`` gives the slew that ``verify.current_runs`` uses), and waits for the ss and ff corners to be exercised.

@@ -142,60 +142,69 @@ def _pin_plans(lib):
     return written, plans, fits_by_key, netlists, run
 
 
-def _print_driver_table(plans, written, settings, matches, stream):
-    spreads = verify.driver_spread(matches)
-    print(f"{'pin':30s} {'edge':4s} {'written fF':>10s} {'ramp fF':>8s} {'over ramp':>9s} "
-          f"{'setting state':14s} {'t_pin ps':>8s} {'t_cap ps':>8s} {'of bound':>8s} "
+def _print_current_table(plans, written, settings, matches, stream):
+    spreads = verify.slew_spread(matches)
+    print(f"{'pin':30s} {'edge':4s} {'written fF':>10s} {'setting state':14s} "
+          f"{'slew pin ps':>11s} {'slew cap ps':>11s} {'of bound':>8s} "
+          f"{'50% pin ps':>10s} {'50% cap ps':>10s} {'of bound':>8s} "
           f"{'max/min':>7s} {'max-min ps':>10s}", file=stream)
     for plan in plans:
         name = plan.cell.name
         for pin in plan.logic.inputs:
             for edge in ("rise", "fall"):
-                ramp, charge = settings[name][pin][edge]
-                value = written[(name, pin)][edge]
+                _, charge = settings[name][pin][edge]
                 [setting] = [match for match in matches
                              if (match.run.cell, match.run.pin, match.run.input_edge) ==
                              (name, pin, edge) and match.run.setting]
                 factor, span = spreads[(name, pin, edge)]
-                print(f"{name + ' ' + pin:30s} {edge:4s} {value * 1e15:10.3f} {ramp * 1e15:8.3f} "
-                      f"{value / ramp:9.3f} {charge.when:14s} {setting.pin_time * 1e12:8.2f} "
-                      f"{setting.capacitor_time * 1e12:8.2f} {setting.ratio:8.3f} "
-                      f"{factor:7.3f} {span * 1e12:10.2f}", file=stream)
-    worst = verify.driver_worst(matches)
-    run = worst.run
-    print(f"worst of {len(matches)} runs: {run.cell} {run.pin} input {run.input_edge} with "
-          f"{run.when} ({'setting' if run.setting else 'other'} state, "
-          f"{run.capacitance * 1e15:.3f} fF behind {run.resistance:.1f} ohm), pin "
-          f"{worst.pin_time * 1e12:.2f} ps against the capacitor's "
-          f"{worst.capacitor_time * 1e12:.2f} ps, {worst.ratio:.3f} of the bound", file=stream)
+                print(f"{name + ' ' + pin:30s} {edge:4s} {written[(name, pin)][edge] * 1e15:10.3f} "
+                      f"{charge.when:14s} {setting.pin_slew * 1e12:11.2f} "
+                      f"{setting.capacitor_slew * 1e12:11.2f} {setting.slew_ratio:8.3f} "
+                      f"{setting.pin_delay * 1e12:10.2f} {setting.capacitor_delay * 1e12:10.2f} "
+                      f"{setting.delay_ratio:8.3f} {factor:7.3f} {span * 1e12:10.2f}", file=stream)
+
+    # worst of each figure over every state
+    worst = {}
+    for figure, label in (("slew", "slew window"), ("delay", "50% time")):
+        match = verify.current_worst(matches, figure)
+        run = match.run
+        pin_time, capacitor_time = (getattr(match, f"pin_{figure}"),
+                                    getattr(match, f"capacitor_{figure}"))
+        print(f"worst {label} of {len(matches)} runs: {run.cell} {run.pin} input {run.input_edge} "
+              f"with {run.when} ({'setting' if run.setting else 'other'} state, "
+              f"{run.capacitance * 1e15:.3f} fF under {run.current * 1e6:.2f} uA), pin "
+              f"{pin_time * 1e12:.2f} ps against the capacitor's {capacitor_time * 1e12:.2f} ps, "
+              f"{getattr(match, f'{figure}_ratio'):.3f} of the bound", file=stream)
+        worst[figure] = match
     return worst
 
 
 def bench_pins(lib):
-    """Pin capacitance of the written Liberty against a driver, and its whole charge over
-    the swing against the devices' gate capacitance."""
+    """Pin capacitance of the written Liberty under a constant current against a capacitor
+    of the written value, and its whole charge over the swing against the devices' gate
+    capacitance."""
     written, plans, fits_by_key, netlists, run = _pin_plans(lib)
     corner_name, header, _, thresholds, build = run
     vdd = spice.corner(corner_name).vdd
 
-    # the state of the largest charge to the threshold, from the characterisation's own runs
+    # the state of the largest charge between the slew thresholds, from the characterisation's
+    # own ramp runs
     characterise.run_pins(plans, *run)
     settings = {plan.cell.name: characterise.pin_capacitance(plan.pins, vdd) for plan in plans}
 
-    # every pin, edge and state behind its resistor, beside the written capacitor
+    # every pin, edge and state under its current, beside the written capacitor
     jobs, layout = [], []
     for plan in plans:
         found = settings[plan.cell.name]
         setting = {(pin, edge): found[pin][edge][1].side for pin in found for edge in found[pin]}
-        runs = verify.driver_runs(plan.cell.name, plan.logic.inputs, written, setting,
-                                  plan.pin_point.slew)
-        jobs.append(verify.driver_job(plan.cell, plan.logic.outputs, runs, plan.pin_point.load,
-                                      corner_name, header))
+        runs = verify.current_runs(plan.cell.name, plan.logic.inputs, written, setting,
+                                   plan.pin_point.slew, vdd, thresholds)
+        jobs.append(verify.current_job(plan, runs, corner_name, header))
         layout.append(runs)
     matches = []
     for runs, result in zip(layout, spice.run_jobs(jobs, header, build)):
-        matches += verify.driver_times(spice.read_raw(result.path("driver.raw")), runs, vdd,
-                                       thresholds)
+        matches += verify.current_times(spice.read_raw(result.path("current.raw")), runs, vdd,
+                                        thresholds)
 
     # whole charge over the swing at the slowest slew against the devices
     swings = {(pin.cell, pin.pin): verify.swing_capacitance(pin)
@@ -203,13 +212,14 @@ def bench_pins(lib):
     ratios = verify.pin_device_ratios(swings, netlists, fits_by_key)
 
     stream = _Commented(sys.stdout)
-    worst = _print_driver_table(plans, written, settings, matches, stream)
+    worst = _print_current_table(plans, written, settings, matches, stream)
     print(file=stream)
     print(f"{'pin':34s} {'swing fF':>10s} {'Cg W fF':>8s} {'ratio':>6s}", file=stream)
     for item in ratios:
         print(f"{item.cell + ' ' + item.pin:34s} {item.swing * 1e15:10.3f} "
               f"{item.devices * 1e15:8.3f} {item.ratio:6.3f}", file=stream)
-    print_figures({"pins.delay_match_worst_of_bound": worst.ratio,
+    print_figures({"pins.slew_match_worst_of_bound": worst["slew"].slew_ratio,
+                   "pins.delay_match_worst_of_bound": worst["delay"].delay_ratio,
                    "pins.device_ratio_min": min(item.ratio for item in ratios),
                    "pins.device_ratio_max": max(item.ratio for item in ratios)})
     return 0
@@ -488,6 +498,14 @@ def bench_paths(lib):
           f"ngspice, " + ("OpenSTA meets ngspice" if share is None else
                           f"{100 * share:.1f}% of OpenSTA's error made by the slew merge"),
           file=stream)
+
+    # the worst path stage by stage, from one more deck of its case alone
+    rows = paths.compare_stages(chosen[worst["design"]], worst, conditions, corner_name, header,
+                                lib_header, spice.build_folder(), netlists)
+    for line in paths.stage_table(rows):
+        print(line, file=stream)
+    print(paths.stage_cause(paths.worst_stage(rows)), file=stream)
+
     moved = max(comparisons, key=lambda entry: entry["side_move_pct"])
     if moved["side_net"] is not None:
         print(f"largest move of a held side input toward the other rail: "

@@ -911,7 +911,7 @@ def refine(plans, simulate, passes=PASSES):
 
 
 # ------------------------------------------------------------------------------
-#  Input charge to the delay threshold
+#  Input charge between the slew thresholds
 # ------------------------------------------------------------------------------
 
 PIN_INDEX = 3                         # fourth slew of index_1 and fourth load of index_2
@@ -943,10 +943,12 @@ def pin_point(kit_cell, outputs):
 
 @dataclass(frozen=True)
 class PinCharge:
+    """Charge into one pin between its slew crossings, in one state of the others."""
     pin: str
     side: tuple                       # (name, level) of every other input, port order
     input_edge: str                   # "rise" or "fall"
-    charge: float                     # C, from the edge's start to the input's delay threshold
+    charge: float                     # C, between the input's two slew crossings
+    share: float                      # of VDD, between those crossings
 
     @property
     def when(self):
@@ -1004,7 +1006,8 @@ def pins_job(plan, corner_name, header, waveform, point):
 
 
 def measure_pins(plan, result, ramp, stop, vdd, thresholds):
-    """Input charge of every run of a pins deck, from its start to the input's threshold."""
+    """Input charge of every run of a pins deck between the input's slew thresholds,
+    lower then upper on a rising input and upper then lower on a falling one."""
     logic = plan.logic
     plots = spice.read_raw(result.path("pins.raw"))
     wanted = [(pin, side, edge) for pin in logic.inputs for side in side_states(logic.inputs, pin)
@@ -1014,7 +1017,11 @@ def measure_pins(plan, result, ramp, stop, vdd, thresholds):
                                 f"{len(wanted)} expected")
     found = []
     for plot, (pin, side, edge) in zip(plots, wanted):
-        where = f"{logic.name} pin {pin} input {edge} with {PinCharge(pin, side, edge, 0.0).when}"
+        rises = edge == "rise"
+        lower = thresholds.lower_rise if rises else thresholds.lower_fall
+        upper = thresholds.upper_rise if rises else thresholds.upper_fall
+        where = (f"{logic.name} pin {pin} input {edge} with "
+                 f"{PinCharge(pin, side, edge, 0.0, upper - lower).when}")
         try:
             time, v_in, i_in = plot["time"], plot[f"v({pin.lower()})"], plot[f"i(vq_{pin.lower()})"]
         except KeyError as error:
@@ -1022,12 +1029,15 @@ def measure_pins(plan, result, ramp, stop, vdd, thresholds):
         if time[-1] < stop * (1 - 1e-6):
             raise CharacteriseError(f"{where}: transient ends at {time[-1]:.4e} s, "
                                     f"{stop:.4e} s expected")
-        rises = edge == "rise"
-        share = thresholds.input_rise if rises else thresholds.input_fall
-        threshold = crossing(time, v_in, share * vdd, rises, START, START + ramp)
-        if threshold is None:
-            raise CharacteriseError(f"{where}: the input never crosses {share * vdd:.4f} V")
-        found.append(PinCharge(pin, side, edge, integral(time, i_in, START, threshold)))
+
+        # slew crossings in the order the input passes them
+        crossed = []
+        for share in ((lower, upper) if rises else (upper, lower)):
+            at = crossing(time, v_in, share * vdd, rises, START, START + ramp)
+            if at is None:
+                raise CharacteriseError(f"{where}: the input never crosses {share * vdd:.4f} V")
+            crossed.append(at)
+        found.append(PinCharge(pin, side, edge, integral(time, i_in, *crossed), upper - lower))
     return found
 
 
@@ -1044,20 +1054,23 @@ def run_pins(plans, corner_name, header, waveform, thresholds, build):
 
 
 def pin_capacitance(charges, vdd):
-    """Rise and fall capacitance of each pin: the largest charge to the delay threshold
-    over every state of the other inputs, over half of VDD, with the state that sets it.
+    """Rise and fall capacitance of each pin: the largest charge between the slew
+    thresholds over every state of the other inputs, over (upper - lower) VDD, with
+    the state that sets it.
 
     Returns {pin: {"rise": (F, PinCharge), "fall": (F, PinCharge)}}; a rising edge
     must draw charge into the pin and a falling one out of it.
     """
     found = {}
     for charge in charges:
+        where = f"pin {charge.pin} input {charge.input_edge} with {charge.when}"
+        if not (np.isfinite(charge.share) and 0 < charge.share <= 1):
+            raise CharacteriseError(f"{where}: slew thresholds {charge.share} of VDD apart")
         sign = 1 if charge.input_edge == "rise" else -1
         if not (np.isfinite(charge.charge) and sign * charge.charge > 0):
-            raise CharacteriseError(f"pin {charge.pin} input {charge.input_edge} with "
-                                    f"{charge.when}: input charge {charge.charge:.4e} C has the "
+            raise CharacteriseError(f"{where}: input charge {charge.charge:.4e} C has the "
                                     "wrong sign")
-        value = sign * charge.charge / (vdd / 2)
+        value = sign * charge.charge / (charge.share * vdd)
         edges = found.setdefault(charge.pin, {})
         if charge.input_edge not in edges or value > edges[charge.input_edge][0]:
             edges[charge.input_edge] = (value, charge)

@@ -311,24 +311,37 @@ def command_measure(arguments):
 
 def command_pending(arguments):
     rows = pending.read(arguments.path)
+    rule = pending.Rule.load(arguments.config or pending.CONFIGURATIONS, arguments.excluded,
+                             corner=arguments.corner)
     pending.show(rows, sys.stdout)
-    gates = [row.key for row in pending.gate_rows(rows)]
+    failures = rule.failures(rows)
     if arguments.report:
-        gates += pending.pending_gate_items(arguments.report, arguments.config)
-    for name in gates:
-        print(f"pending: {name} is an accuracy gate, which may never be pending",
-              file=sys.stderr)
-    return 1 if gates else 0
+        failures += rule.report_failures(arguments.report, rows)
+    for failure in failures:
+        print(f"pending: {failure.text(arguments.path)}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def command_record(arguments):
     digest = stages.measurement_digest(arguments.corner, stages.own_header(arguments.corner))
     out = arguments.out or f"reports/signoff_full_{arguments.corner}.txt"
-    text = record.write(arguments.report, arguments.config, digest, spice.ngspice_version(), out)
+    configurations = arguments.config or pending.CONFIGURATIONS
+
+    # the configuration that sign-off ran, by the name in its report
+    name = record.read_report(arguments.report)["name"]
+    rule = pending.Rule.load(configurations, arguments.excluded, corner=arguments.corner,
+                             digests={arguments.corner: digest})
+    chosen = rule.configuration(name)
+    if chosen is None:
+        raise record.RecordError(f"{arguments.report}: a report of {name}, which no --config "
+                                 f"names ({', '.join(rule.names())})")
+    text = record.write(arguments.report, chosen.path, digest, spice.ngspice_version(), out)
     print(text, end="")
 
     # The record stays written when it is refused, so that the refusal can be read.
-    record.check(out, digest, arguments.pending, config=arguments.config)
+    record.check(out, digest, arguments.pending, config=chosen.path,
+                 configurations=configurations, excluded=arguments.excluded,
+                 corner=arguments.corner)
     print(f"record: {out} accepted for measuring digest {digest}")
     return 0
 
@@ -376,15 +389,24 @@ def main(argv=None):
     median.add_argument("--out", default="reports")
     median.set_defaults(handler=command_median)
 
-    listing = commands.add_parser("pending", help="print the pending list, fail on a gate row")
+    listing = commands.add_parser("pending", help="print the pending list, fail on a row that "
+                                                  "the gate rule refuses")
     listing.add_argument("path", nargs="?", default="signoff/pending")
     listing.add_argument("--report", help="sign-off's report.json, whose open items are read too")
-    listing.add_argument("--config", default="signoff/ebbcurrent.toml")
+    listing.add_argument("--config", action="append",
+                         help="a sign-off configuration, given once for each; default both "
+                              "of signoff/")
+    listing.add_argument("--excluded", default="signoff/excluded.toml")
+    listing.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
+                         help="the corner at which signoff/excluded.toml was measured")
     listing.set_defaults(handler=command_pending)
 
     written = commands.add_parser("record", help="the whole-library sign-off record of make full")
     written.add_argument("--report", default="build/signoff/ebbcurrent-full/report.json")
-    written.add_argument("--config", default="signoff/ebbcurrent-full.toml")
+    written.add_argument("--config", action="append",
+                         help="a sign-off configuration, given once for each; the record is of "
+                              "the one named in the report; default both of signoff/")
+    written.add_argument("--excluded", default="signoff/excluded.toml")
     written.add_argument("--out", help="default reports/signoff_full_CORNER.txt")
     written.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     written.add_argument("--pending", default="signoff/pending")

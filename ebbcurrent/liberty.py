@@ -103,9 +103,11 @@ def receiver_tables(plan, pin, vdd):
 def cell_view(plan, area, vdd, dropped=()):
     """The written view of a refined plan, less the arc states named in dropped.
 
-    Each pin's rise and fall capacitance is its charge up to the delay threshold
-    over half of VDD, the largest over every state of the other inputs, because a
-    delay calculator loads a driver with this value alone.
+    Each pin's rise and fall capacitance is the charge of that edge between its
+    slew thresholds over (upper - lower) VDD, the largest over every state of the
+    other inputs. A delay calculator loads a driver with this value alone and
+    hands the driver's transition on to the next stage, so the charge over the
+    slew window is written.
     """
     logic = plan.logic
     capacitances = characterise.pin_capacitance(plan.pins, vdd)

@@ -523,16 +523,17 @@ def read_dcalc(text, units, where):
 
 @dataclass(frozen=True)
 class OwnStage:
-    instance:     str
-    group:        ArcTable            # timing group whose when state holds
-    rises:        bool                # input edge
-    output_rises: bool
-    load:         float               # F, OpenSTA's
-    slew:         float               # s, input transition along the own arcs
-    delay:        float               # s
-    transition:   float               # s
-    sta_slew:     float               # s, OpenSTA's input transition
-    sta_delay:    float               # s
+    instance:       str
+    group:          ArcTable          # timing group whose when state holds
+    rises:          bool              # input edge
+    output_rises:   bool
+    load:           float             # F, OpenSTA's
+    slew:           float             # s, input transition along the own arcs
+    delay:          float             # s
+    transition:     float             # s
+    sta_slew:       float             # s, OpenSTA's input transition
+    sta_delay:      float             # s
+    sta_transition: float             # s, OpenSTA's output transition of the arc, unmerged
 
 
 @dataclass
@@ -609,7 +610,7 @@ def own_arrival(design, views, arcs, path, vector, start_rises, timed, slew):
         delay = table_value(delay_table, own_slew, load)
         transition = table_value(slew_table, own_slew, load)
         stages.append(OwnStage(name, group, rises, output_rises, load, own_slew, delay, transition,
-                               matched[0].slew, matched[0].delay))
+                               matched[0].slew, matched[0].delay, matched[0].transition))
         arrival += delay
         own_slew = transition
 
@@ -627,14 +628,19 @@ def own_arrival(design, views, arcs, path, vector, start_rises, timed, slew):
 #  ngspice
 # ------------------------------------------------------------------------------
 
-def spice_job(design, netlists, cases, corner_name, header, slew, load, waveform):
+def spice_job(design, netlists, cases, corner_name, header, slew, load, waveform, stages=()):
     """One deck of the whole design, one transient a case: the side inputs at their levels
     and the start input ramping, the output's arrival measured at 50% of VDD.
 
     A case is (path, vector, start rises, end rises, expected arrival, fastest edge,
     watched sides), the last being (net, level) pairs whose extreme toward the other
-    rail is measured between the start's and the end's 50% crossings.
+    rail is measured between the start's and the end's 50% crossings. stages holds
+    the StageMeasure of the cases whose every stage node is saved and measured.
     """
+    strays = sorted({measure.case for measure in stages} - set(range(len(cases))))
+    if strays:
+        raise PathError(f"{design.top}: stage measurements of cases {strays}, the deck holds "
+                        f"{len(cases)}")
     vdd = spice.corner(corner_name).vdd
     ramp = waveform.ramp_time(slew)
     lines = [f"Vdd vdd 0 {vdd:g}"]
@@ -651,10 +657,11 @@ def spice_job(design, netlists, cases, corner_name, header, slew, load, waveform
     for target in design.aliases:
         lines.append(f"Ralias_{_node(target)} {_node(target)} {_node(_resolve(design, target))} 1m")
 
-    # only the path ends and the watched sides are kept, which halves the run and its
-    # memory on the adder
+    # only the path ends, the watched sides and the measured stage nodes are kept,
+    # which halves the run and its memory on the adder
     kept = {_node(node) for path, *_ in cases for node in (path.start, path.end)}
     kept |= {_node(net) for *_, watched in cases for net, _ in watched}
+    kept |= {node for measure in stages for node in (measure.input, measure.output)}
     control, names, sides = [f"save {' '.join(f'v({node})' for node in sorted(kept))}"], [], []
     for number, (path, vector, start_rises, ends_rising, expected, fastest, watched) in \
             enumerate(cases):
@@ -692,12 +699,19 @@ def spice_job(design, netlists, cases, corner_name, header, slew, load, waveform
                 control.append(f'echo "{side} $&{side}" >> sides.dat')
                 sides.append(SideWatch(number, net, level, side, first, last))
 
+        # every stage node of the case
+        for measure in (measure for measure in stages if measure.case == number):
+            control += measure.lines
+            control += [f'echo "{name} $&{name}" >> stages.dat'
+                        for name in measure.names()]
+
     subckts = "\n".join(netlist.subckt_text(netlists[cell]).rstrip()
                         for cell in sorted({instance.cell for instance in design.instances}))
     deck = spice.render("design_paths.sp", design=design.top, corner=corner_name,
                         model_header=header.rstrip(), subckts=subckts, circuit="\n".join(lines),
                         control="\n".join(control))
-    outputs = {"arrivals.dat": 0, **({"sides.dat": 0} if sides else {})}
+    outputs = {"arrivals.dat": 0, **({"sides.dat": 0} if sides else {}),
+               **({"stages.dat": 0} if stages else {})}
     return spice.Job(name=f"paths {design.top} {corner_name}", deck=deck, outputs=outputs,
                      points=len(cases)), names, sides
 
@@ -962,12 +976,7 @@ def compare_chosen(item, conditions, folder, corner_name, header, waveform, buil
            for (path, vector, rises, _), found in zip(cases, timed)]
 
     # the same vectors in ngspice
-    used = sorted({instance.cell for instance in design.instances})
-    if netlists is None:
-        netlists = {cell: netlist.read_cell(cell) for cell in used}
-    missing = [cell for cell in used if cell not in netlists]
-    if missing:
-        raise PathError(f"{design.top}: no netlist for {', '.join(missing)}")
+    netlists = _netlists(design, netlists)
     deck_cases = []
     for (path, vector, rises, end_rises), found in zip(cases, timed):
         deck_cases.append((path, vector, rises, end_rises, found.arrival, fastest_edge(path),
@@ -984,8 +993,8 @@ def compare_chosen(item, conditions, folder, corner_name, header, waveform, buil
         raise PathError(f"{design.top}: {error}") from None
 
     comparisons = []
-    for number, ((path, vector, rises, end_rises), found, along, name) in \
-            enumerate(zip(cases, timed, own, names)):
+    for number, ((path, vector, rises, end_rises), found, along, name, deck_case) in \
+            enumerate(zip(cases, timed, own, names, deck_cases)):
         move, net = moves.get(number, (0.0, None))
         comparisons.append({"design": design.top, "start": path.start, "end": path.end,
                             "edge": _edge(rises), "timed": found.arrival, "own": along.arrival,
@@ -993,8 +1002,20 @@ def compare_chosen(item, conditions, folder, corner_name, header, waveform, buil
                             "pins": len(path.pins) // 2,
                             "error_pct": error_pct(found.arrival, simulated[name]),
                             "own_error_pct": error_pct(along.arrival, simulated[name]),
-                            "side_move_pct": 100 * move, "side_net": net})
+                            "side_move_pct": 100 * move, "side_net": net,
+                            "case": deck_case, "own_path": along})
     return comparisons
+
+
+def _netlists(design, netlists):
+    """The netlist of every cell of the design, the kit's where netlists is None."""
+    used = sorted({instance.cell for instance in design.instances})
+    if netlists is None:
+        netlists = {cell: netlist.read_cell(cell) for cell in used}
+    missing = [cell for cell in used if cell not in netlists]
+    if missing:
+        raise PathError(f"{design.top}: no netlist for {', '.join(missing)}")
+    return netlists
 
 
 def compare_design(lib, mapped, conditions, folder, corner_name, header, waveform, build,
@@ -1003,3 +1024,258 @@ def compare_design(lib, mapped, conditions, folder, corner_name, header, wavefor
     item = choose_paths(lib, mapped, conditions, folder, needed, reported_count)
     return (compare_chosen(item, conditions, folder, corner_name, header, waveform, build,
                            netlists), item.skipped)
+
+
+# ------------------------------------------------------------------------------
+#  The worst path stage by stage
+# ------------------------------------------------------------------------------
+
+# The stage deck is the path deck's case with more nodes saved, so the two
+# transients are the same and their arrivals must agree.
+DECK_MATCH = 0.01e-12                 # s, the stage deck's arrival against the path deck's
+
+
+@dataclass(frozen=True)
+class StageNode:
+    instance:     str
+    input:        str                 # net
+    output:       str                 # net
+    rises:        bool                # input edge
+    output_rises: bool
+
+
+def stage_nodes(design, views, path, vector, start_rises):
+    """The input and output net of each cell along a path, with the edge that each
+    takes under the vector."""
+    levels = {name: np.array([level, level], np.uint8) for name, level in vector.items()}
+    levels[path.start] = np.array([0, 1], np.uint8)
+    values = evaluate(design, views, levels)
+    final = int(start_rises)
+    by_name = {instance.name: instance for instance in design.instances}
+
+    nodes, previous = [], _resolve(design, path.start)
+    for first, second in stage_pins(path):
+        name, _, port = first.rpartition("/")
+        output = second.rpartition("/")[2]
+        instance = by_name.get(name)
+        where = f"{design.top}: stage {first} to {second} of {path.start} to {path.end}"
+        if instance is None or port not in instance.pins or output not in instance.pins:
+            raise PathError(f"{where}: not in the netlist")
+        source, target = (_resolve(design, instance.pins[pin]) for pin in (port, output))
+        if source != previous:
+            raise PathError(f"{where}: its input {source} is not the net {previous} before it")
+        if any(values[net][0] == values[net][1] for net in (source, target)):
+            raise PathError(f"{where}: the vector does not carry the edge through it")
+        nodes.append(StageNode(name, source, target, bool(values[source][final]),
+                               bool(values[target][final])))
+        previous = target
+    if not nodes or previous != _resolve(design, path.end):
+        raise PathError(f"{design.top}: the stages of {path.start} to {path.end} end at "
+                        f"{previous}, not at the path's end")
+    return nodes
+
+
+@dataclass(frozen=True)
+class StageMeasure:
+    case:         int                 # number of the case in its deck
+    index:        int                 # stage along the path
+    instance:     str
+    input:        str                 # node
+    output:       str                 # node
+    rises:        bool
+    output_rises: bool
+    delay:        str                 # measurement names
+    slew:         str                 # of the input, the stage before's transition after the first
+    transition:   str
+    lines:        tuple               # meas lines of the deck
+
+    def names(self):
+        """Measurements that the stage's own lines define."""
+        return [line.split()[2] for line in self.lines]
+
+
+def _crossing(node, percent, vdd, rises):
+    return f"v({node}) val={vdd * percent / 100:.6g} {_edge(rises)}=1"
+
+
+def _transition_line(name, node, rises, vdd, thresholds):
+    if rises:
+        first = _crossing(node, thresholds.slew_lower_rise, vdd, True)
+        last = _crossing(node, thresholds.slew_upper_rise, vdd, True)
+    else:
+        first = _crossing(node, thresholds.slew_upper_fall, vdd, False)
+        last = _crossing(node, thresholds.slew_lower_fall, vdd, False)
+    return f"meas tran {name} trig {first} targ {last}"
+
+
+def stage_measures(case, nodes, vdd, thresholds):
+    """Each stage's delay from its input's to its output's delay threshold and its
+    output's time between the slew thresholds, with the first input's time as well,
+    at the percentages of the Liberty header's thresholds."""
+    measures = []
+    for index, node in enumerate(nodes):
+        source, target = _node(node.input), _node(node.output)
+        lines = []
+        if index == 0:
+            slew = f"transition{case}_in"
+            lines.append(_transition_line(slew, source, node.rises, vdd, thresholds))
+        elif node.input != nodes[index - 1].output:
+            raise PathError(f"stage {index} at {node.instance} starts at {node.input}, the stage "
+                            f"before ends at {nodes[index - 1].output}")
+        else:
+            slew = measures[-1].transition
+        delay, transition = f"delay{case}_{index}", f"transition{case}_{index}"
+        input_pct = thresholds.input_rise if node.rises else thresholds.input_fall
+        output_pct = thresholds.output_rise if node.output_rises else thresholds.output_fall
+        lines.append(f"meas tran {delay} trig {_crossing(source, input_pct, vdd, node.rises)} "
+                     f"targ {_crossing(target, output_pct, vdd, node.output_rises)}")
+        lines.append(_transition_line(transition, target, node.output_rises, vdd, thresholds))
+        measures.append(StageMeasure(case, index, node.instance, source, target, node.rises,
+                                     node.output_rises, delay, slew, transition, tuple(lines)))
+    return measures
+
+
+@dataclass(frozen=True)
+class SpiceStage:
+    slew:       float                 # s, input, over the slew derate
+    delay:      float                 # s
+    transition: float                 # s, output, over the slew derate
+
+
+def read_stages(path, measures, derate):
+    """ngspice's stages of measures from a deck's stages.dat, with the transitions over
+    the Liberty's slew_derate_from_library."""
+    if not (np.isfinite(derate) and derate > 0):
+        raise PathError(f"slew derate {derate} cannot scale a transition")
+    names = [name for measure in measures for name in (measure.slew, measure.delay,
+                                                       measure.transition)]
+    try:
+        values = verify.read_named_values(path, names)
+    except spice.SimulationError as error:
+        raise PathError(str(error)) from None
+
+    found = []
+    for measure in measures:
+        slew, delay, transition = (values[name] for name in (measure.slew, measure.delay,
+                                                             measure.transition))
+        if not all(np.isfinite(value) for value in (slew, delay, transition)) or \
+                slew <= 0 or transition <= 0:
+            raise PathError(f"{path}: stage {measure.index} at {measure.instance} measures an "
+                            f"input transition of {slew} s, a delay of {delay} s and an output "
+                            f"transition of {transition} s")
+        found.append(SpiceStage(slew / derate, delay, transition / derate))
+    return found
+
+
+def run_stages(job, names, measures, header, build, derate):
+    """ngspice's arrivals of a stage deck by name, and its stages in the order of measures."""
+    try:
+        [result] = spice.run_jobs([job], header, build)
+        arrivals = verify.read_named_values(result.path("arrivals.dat"), names)
+    except spice.SimulationError as error:
+        raise PathError(f"{job.name}: {error}") from None
+    return arrivals, read_stages(result.path("stages.dat"), measures, derate)
+
+
+@dataclass(frozen=True)
+class StageRow:
+    index:            int
+    instance:         str
+    cell:             str
+    pin:              str
+    output:           str
+    rises:            bool
+    output_rises:     bool
+    sta_slew:         float           # s, input transitions
+    own_slew:         float
+    spice_slew:       float
+    sta_delay:        float           # s
+    own_delay:        float
+    spice_delay:      float
+    sta_transition:   float           # s, output transitions
+    own_transition:   float
+    spice_transition: float
+
+
+def stage_rows(own, simulated):
+    """OpenSTA's, the own arcs' and ngspice's delay and transition of each stage.
+
+    OpenSTA's output transition of a stage is the input slew at which it times the
+    next one, which holds its slew merge, and at the last stage the arc's own.
+    """
+    if len(simulated) != len(own.stages):
+        raise PathError(f"ngspice measures {len(simulated)} stages, the path has "
+                        f"{len(own.stages)}")
+    rows = []
+    for index, (stage, spice_stage) in enumerate(zip(own.stages, simulated)):
+        following = own.stages[index + 1] if index + 1 < len(own.stages) else None
+        rows.append(StageRow(index, stage.instance, stage.group.cell, stage.group.pin,
+                             stage.group.output, stage.rises, stage.output_rises,
+                             stage.sta_slew, stage.slew, spice_stage.slew,
+                             stage.sta_delay, stage.delay, spice_stage.delay,
+                             following.sta_slew if following else stage.sta_transition,
+                             stage.transition, spice_stage.transition))
+    return rows
+
+
+def worst_stage(rows):
+    """The stage whose OpenSTA delay is furthest from ngspice's, on either side."""
+    if not rows:
+        raise PathError("no stage was compared")
+    return max(rows, key=lambda row: abs(row.sta_delay - row.spice_delay))
+
+
+def compare_stages(item, entry, conditions, corner_name, header, lib_header, build,
+                   netlists=None):
+    """The stages of one comparison of compare_chosen, from one more deck of its case
+    alone with every stage node saved and measured."""
+    design, views = item.design, item.views
+    case, own = entry["case"], entry["own_path"]
+    path, vector, start_rises = case[:3]
+    nodes = stage_nodes(design, views, path, vector, start_rises)
+    if [node.instance for node in nodes] != [stage.instance for stage in own.stages]:
+        raise PathError(f"{design.top}: stages {' '.join(node.instance for node in nodes)} of "
+                        f"{path.start} to {path.end} against own arcs "
+                        f"{' '.join(stage.instance for stage in own.stages)}")
+
+    measures = stage_measures(0, nodes, spice.corner(corner_name).vdd, lib_header.thresholds)
+    job, names, _ = spice_job(design, _netlists(design, netlists), [case], corner_name, header,
+                              conditions.slew, conditions.load, lib_header.driver_waveform,
+                              measures)
+    job.name += " stages"
+    arrivals, simulated = run_stages(job, names, measures, header, build, lib_header.slew_derate)
+    if abs(arrivals[names[0]] - entry["simulated"]) > DECK_MATCH:
+        raise PathError(f"{design.top}: the stage deck gives {path.start} to {path.end} an arrival "
+                        f"of {arrivals[names[0]] * 1e12:.4f} ps, the path deck "
+                        f"{entry['simulated'] * 1e12:.4f} ps")
+    return stage_rows(own, simulated)
+
+
+def stage_table(rows):
+    """Lines of the stage table, times in ps and errors against ngspice."""
+    columns = f"{'OpenSTA':>8s} {'own arcs':>8s} {'ngspice':>8s} {'OpenSTA':>8s} {'own arcs':>8s}"
+    lines = [f"{'':42s} {'delay ps, then error':^44s}   {'transition ps, then error':^44s}",
+             f"{'stage':>5s} {'instance':>12s} {'cell':>9s} {'arc':>13s} {columns}   {columns}"]
+    for row in rows:
+        arc = f"{row.pin} {_edge(row.rises)} {row.output} {_edge(row.output_rises)}"
+        figures = []
+        for timed, own, simulated in ((row.sta_delay, row.own_delay, row.spice_delay),
+                                      (row.sta_transition, row.own_transition,
+                                       row.spice_transition)):
+            figures.append(f"{timed * 1e12:8.2f} {own * 1e12:8.2f} {simulated * 1e12:8.2f} "
+                           f"{(timed - simulated) * 1e12:+8.2f} {(own - simulated) * 1e12:+8.2f}")
+        lines.append(f"{row.index:5d} {row.instance:>12s} {row.cell.split('__')[-1]:>9s} "
+                     f"{arc:>13s} {figures[0]}   {figures[1]}")
+    return lines
+
+
+def stage_cause(row):
+    """The worst stage's delay error split into OpenSTA against the own arcs, which the
+    merged input slew makes, and the own arcs against ngspice."""
+    return (f"worst stage {row.index} {row.instance} {row.cell.split('__')[-1]} {row.pin} "
+            f"{_edge(row.rises)} to {row.output} {_edge(row.output_rises)}: OpenSTA "
+            f"{(row.sta_delay - row.spice_delay) * 1e12:+.2f} ps from ngspice, of which "
+            f"{(row.sta_delay - row.own_delay) * 1e12:+.2f} ps against the own arcs at an input "
+            f"transition of {row.sta_slew * 1e12:.2f} ps for their {row.own_slew * 1e12:.2f} ps, "
+            f"and {(row.own_delay - row.spice_delay) * 1e12:+.2f} ps of the own arcs against "
+            f"ngspice, whose input transition is {row.spice_slew * 1e12:.2f} ps")

@@ -254,7 +254,8 @@ def read(path):
 #  Checker
 # ------------------------------------------------------------------------------
 
-def check(path, digest, pending_path, config=None):
+def check(path, digest, pending_path, config=None, configurations=pending.CONFIGURATIONS,
+          excluded=pending.EXCLUDED, corner="tt"):
     """The record, when it judges the measuring sources in hand and the gate rule accepts it."""
     found = read(path)
     fields = found.fields
@@ -283,8 +284,9 @@ def check(path, digest, pending_path, config=None):
     if "open" not in found.checks.values() or not found.items:
         raise RecordError(f"{path}: verdict OPEN with nothing open")
 
-    # every open item under a pending row, and none of them a gate
+    # every open item under a row that the gate rule accepts, and none of them a gate
     rows = pending.read(pending_path)
+    rule = pending.Rule.load(configurations, excluded, corner=corner, digests={corner: digest})
     stem = Path(fields["configuration"]).stem
     refused = []
     for item in found.items:
@@ -297,9 +299,11 @@ def check(path, digest, pending_path, config=None):
         row = pending.covering_row(rows, fields["name"], stem, item.check, item.name)
         if row is None:
             refused.append(f"{item.key} has no row in {pending_path}")
-        elif (item.gate or pending.gate_item(item.check, item.name, item.figure)
-              or pending.gate_rows([row])):
+        elif rule.gate_item(item.check, item.name, item.figure, item.gate):
             refused.append(f"{item.key} is an accuracy gate, which may never be pending")
+        elif why := rule.judge(row):
+            refused.append(f"{item.key} stands under {row.key} (line {row.line}), which the gate "
+                           f"rule refuses: {why}")
     if refused:
         raise RecordError(f"{path}: verdict OPEN refused: {'; '.join(refused)}")
     return found

@@ -514,31 +514,32 @@ def pin_device_ratios(capacitances, cells, fits_by_key):
 
 
 # ------------------------------------------------------------------------------
-#  Pin capacitance against a driver
+#  Pin capacitance under a constant current
 # ------------------------------------------------------------------------------
 
-DRIVER_EDGE = 1e-12                   # s, rise time of the ideal step
-DRIVER_TAUS = 5.0                     # time constants of the written value to the stop
-HELD_RESISTANCE = 1e-3                # ohm, in series with each input held at its level
+CURRENT_TURN     = 1e-12              # s, the sources' turn from pulling to pushing
+CURRENT_CLAMP    = 1e-3               # V, from a rail, over which a source lets go
+CURRENT_SPAN     = 3.0                # capacitor rail-to-rail times from the turn to the stop
+HELD_CONDUCTANCE = 1e3                # S, from each held input to its level
 
 
-def driver_resistance(capacitance, slew):
-    """R that gives the capacitance alone a 20% to 80% time of slew, slew / (C ln 4)."""
-    if not (np.isfinite(capacitance) and capacitance > 0 and slew > 0):
-        raise ValueError(f"no driver for {capacitance} F at {slew} s")
-    return slew / (capacitance * math.log(4.0))
+def drive_current(capacitance, share, vdd, slew):
+    """I that takes the capacitance alone across share of VDD in slew, C share VDD / slew."""
+    if not all(np.isfinite(value) and value > 0 for value in (capacitance, share, vdd, slew)):
+        raise ValueError(f"no current for {capacitance} F across {share} of {vdd} V in {slew} s")
+    return capacitance * share * vdd / slew
 
 
 @dataclass(frozen=True)
-class DriverRun:
-    """One transient: a pin's edge through the resistor in one state of the others."""
+class CurrentRun:
+    """One transient: a pin's edge under the current in one state of the others."""
     cell: str
     pin: str
     side: tuple                       # (name, level) of every other input, port order
     input_edge: str                   # "rise" or "fall"
     capacitance: float                # F, the written value of the edge
-    resistance: float                 # ohm
-    setting: bool                     # the state of the largest charge to the threshold
+    current: float                    # A, into the pin and into the capacitor
+    setting: bool                     # the state of the largest charge between the thresholds
 
     @property
     def when(self):
@@ -546,18 +547,28 @@ class DriverRun:
 
 
 @dataclass(frozen=True)
-class DriverMatch:
-    run: DriverRun
-    pin_time: float                   # s, from the step to the pin's threshold
-    capacitor_time: float             # s, from the step to the capacitor's threshold
-    ratio: float
+class CurrentMatch:
+    run: CurrentRun
+    pin_slew: float                   # s, between the pin's slew crossings
+    capacitor_slew: float             # s, between the capacitor's
+    pin_delay: float                  # s, from the turn to the pin's 50% crossing
+    capacitor_delay: float            # s, from the turn to the capacitor's
+    slew_ratio: float
+    delay_ratio: float
 
 
-def driver_runs(cell_name, inputs, written, setting, slew):
+def slew_shares(thresholds, rising):
+    """The slew thresholds of an input edge in the order it crosses them, as shares of VDD."""
+    if rising:
+        return thresholds.lower_rise, thresholds.upper_rise
+    return thresholds.upper_fall, thresholds.lower_fall
+
+
+def current_runs(cell_name, inputs, written, setting, slew, vdd, thresholds):
     """The runs of one cell in deck order: pin, state of the others, rise then fall.
 
     written maps (cell, pin) to {"rise": F, "fall": F}; setting maps (pin, edge)
-    to the side state of the largest charge to the threshold.
+    to the side state of the largest charge between the slew thresholds.
     """
     pins = {pin for cell, pin in written if cell == cell_name}
     if pins != set(inputs):
@@ -569,68 +580,89 @@ def driver_runs(cell_name, inputs, written, setting, slew):
             for edge in ("rise", "fall"):
                 if (pin, edge) not in setting:
                     raise ValueError(f"{cell_name} pin {pin}: no setting state of the {edge} edge")
+                first, second = slew_shares(thresholds, edge == "rise")
                 capacitance = written[(cell_name, pin)][edge]
-                runs.append(DriverRun(cell_name, pin, side, edge, capacitance,
-                                      driver_resistance(capacitance, slew),
-                                      setting[(pin, edge)] == side))
+                runs.append(CurrentRun(cell_name, pin, side, edge, capacitance,
+                                       drive_current(capacitance, abs(second - first), vdd, slew),
+                                       setting[(pin, edge)] == side))
     return runs
 
 
-def driver_stop(runs):
-    """End of every transient: the step and DRIVER_TAUS time constants of the slowest run."""
-    return characterise.six_digits(characterise.START + DRIVER_EDGE + DRIVER_TAUS * max(
-        run.resistance * run.capacitance for run in runs))
+def current_stop(runs, vdd):
+    """End of every transient: CURRENT_SPAN rail-to-rail times of the slowest capacitor
+    after the turn."""
+    if not runs:
+        raise ValueError("no run to time")
+    return characterise.six_digits(characterise.START + CURRENT_TURN + CURRENT_SPAN * max(
+        run.capacitance * vdd / run.current for run in runs))
 
 
-def driver_job(cell, outputs, runs, load, corner_name, header):
-    """One deck of a cell: every run's pin and its capacitor behind equal resistors."""
+def _pushed(node, vdd):
+    """Current of a source into node: the amplitude pushing away from the starting rail
+    after the turn and pulling toward it before, eased off within CURRENT_CLAMP of the
+    rail that it drives toward."""
+    direction = "v(sense) * v(turn)"
+    return (f"v(amp) * (max({direction}, 0) * min(1, ({vdd:g} - v({node})) / {CURRENT_CLAMP:g})"
+            f" - max(-{direction}, 0) * min(1, v({node}) / {CURRENT_CLAMP:g}))")
+
+
+def current_job(plan, runs, corner_name, header):
+    """One deck of a cell: every run's pin and the reference capacitor under the same
+    current, every output at the pin point's load."""
     vdd = spice.corner(corner_name).vdd
-    inputs = list(dict.fromkeys(run.pin for run in runs))
+    cell, outputs, load = plan.cell, plan.logic.outputs, plan.pin_point.load
+    inputs = list(plan.logic.inputs)
     start = characterise.START
-    stop = driver_stop(runs)
-    tmax = characterise.six_digits(spice.max_step(DRIVER_EDGE, min(
-        run.resistance * run.capacitance for run in runs)) * (1 - 1e-5))
-    held = f"{start:.4e} {DRIVER_EDGE:.4e} {DRIVER_EDGE:.4e} {stop:.5e} {4 * stop:.5e}"
+    stop = current_stop(runs, vdd)
+    fastest = min(run.capacitance * vdd / run.current for run in runs)
+    transition = min(plan.drive.transition_floor(output, load, fastest) for output in outputs)
+    tmax = characterise.six_digits(spice.max_step(plan.pin_point.slew, transition) * (1 - 1e-5))
 
-    # every input behind its resistor, each with a capacitor branch of its own
+    # Each clamp eases its source off over the last CURRENT_CLAMP before a rail and
+    # reverses it past the rail, so a node pushed beyond a rail comes back and the
+    # operating point has one solution. The selector zeroes the current source of a
+    # held input and the hold of the driven one exactly.
     lines = []
     for pin in inputs:
-        lines += [f"Vin_{pin:<6s} drive_{pin} 0 pulse(0 0 {held})",
-                  f"Rin_{pin:<6s} drive_{pin} {pin} {HELD_RESISTANCE:g}",
-                  f"Rref_{pin:<5s} drive_{pin} ref_{pin} 1e3",
-                  f"Cref_{pin:<5s} ref_{pin} 0 1e-15"]
-    loads = [f"Cl_{output:<7s} {output} 0 {load:.5e}" for output in outputs]
+        node = pin.lower()
+        lines += [f"Vdrive_{pin:<5s} drive_{pin} 0 0",
+                  f"Vlevel_{pin:<5s} level_{pin} 0 0",
+                  f"Bin_{pin:<8s} 0 {pin} I = v(drive_{node}) * {_pushed(node, vdd)}",
+                  f"Bhold_{pin:<6s} 0 {pin} I = (1 - v(drive_{node})) * {HELD_CONDUCTANCE:g} * "
+                  f"(v(level_{node}) - v({node}))"]
+    reference = [f"Bref    0 reference I = {_pushed('reference', vdd)}",
+                 "Cref    reference 0 1e-15"]
+    loads = [f"Cl_{output:<5s} {output} 0 {load:.5e}" for output in outputs]
 
     blocks = []
     for run in runs:
-        pin = run.pin.lower()
-        low, high = (0, vdd) if run.input_edge == "rise" else (vdd, 0)
-        block = [f"* {run.pin} {run.input_edge} with {run.when}"]
         levels = dict(run.side)
+        block = [f"* {run.pin} {run.input_edge} with {run.when}"]
         for other in inputs:
-            if other != run.pin:
-                level = vdd * levels[other]
-                block += [f"alter @vin_{other.lower()}[pulse] = [ {level:g} {level:g} {held} ]",
-                          f"alter @rin_{other.lower()}[resistance] = {HELD_RESISTANCE:g}"]
-        block += [f"alter @rin_{pin}[resistance] = {run.resistance:.5e}",
-                  f"alter @rref_{pin}[resistance] = {run.resistance:.5e}",
-                  f"alter @cref_{pin}[capacitance] = {run.capacitance:.5e}",
-                  f"alter @vin_{pin}[pulse] = [ {low:g} {high:g} {held} ]",
+            driven = other == run.pin
+            block += [f"alter @vdrive_{other.lower()}[dc] = {int(driven)}",
+                      f"alter @vlevel_{other.lower()}[dc] = "
+                      f"{0 if driven else vdd * levels[other]:g}"]
+        block += [f"alter @vsense[dc] = {1 if run.input_edge == 'rise' else -1}",
+                  f"alter @vamp[dc] = {run.current:.6e}",
+                  f"alter @cref[capacitance] = {run.capacitance:.6e}",
                   f"tran {tmax:.5e} {stop:.5e} 0 {tmax:.5e}",
-                  f"write driver.raw time v({pin}) v(ref_{pin})",
+                  f"write current.raw time v({run.pin.lower()}) v(reference)",
                   "setplot const",
                   "destroy all"]
         blocks.append("\n".join(block))
 
     deck = spice.render(
-        "pin_driver.sp", cell=cell.name, corner=corner_name, model_header=header.rstrip(),
-        netlist=netlist.subckt_text(cell).rstrip(), vdd=f"{vdd:g}", inputs="\n".join(lines),
-        outputs="\n".join(loads), ports=" ".join(cell.ports), runs="\n\n".join(blocks))
-    return spice.Job(name=f"pin driver {cell.name} {corner_name}", deck=deck,
-                     outputs={"driver.raw": len(runs)}, points=len(runs))
+        "pin_current.sp", cell=cell.name, corner=corner_name, model_header=header.rstrip(),
+        netlist=netlist.subckt_text(cell).rstrip(), vdd=f"{vdd:g}", start=f"{start:.4e}",
+        end=f"{start + CURRENT_TURN:.4e}", inputs="\n".join(lines),
+        reference="\n".join(reference), outputs="\n".join(loads), ports=" ".join(cell.ports),
+        runs="\n\n".join(blocks))
+    return spice.Job(name=f"pin current {cell.name} {corner_name}", deck=deck,
+                     outputs={"current.raw": len(runs)}, points=len(runs))
 
 
-def driver_ratio(pin_time, capacitor_time, setting):
+def match_ratio(pin_time, capacitor_time, setting):
     """Pin time against the capacitor's over max(5%, 2 ps) of the capacitor's: both
     ways in the setting state, elsewhere only a slower pin counts."""
     if not (np.isfinite(pin_time) and np.isfinite(capacitor_time)) or capacitor_time <= 0:
@@ -641,53 +673,66 @@ def driver_ratio(pin_time, capacitor_time, setting):
     return max(0.0, error) / characterise.allowance(capacitor_time)
 
 
-def driver_times(plots, runs, vdd, thresholds):
-    """Each run's times from the middle of the step to the pin's and the capacitor's
-    delay threshold."""
+def node_times(plot, node, run, vdd, thresholds, stop):
+    """A node's time between its slew crossings and from the turn to its 50% crossing."""
+    where = f"{run.cell} pin {run.pin} input {run.input_edge} with {run.when}"
+    try:
+        time, volts = plot["time"], plot[f"v({node})"]
+    except KeyError as error:
+        raise spice.SimulationError(f"{where}: waveform {error} is missing") from None
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise spice.SimulationError(f"{where}: v({node}) holds a value that is not finite")
+    if time[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{where}: transient ends at {time[-1]:.4e} s, "
+                                    f"{stop:.4e} s expected")
+    rising = run.input_edge == "rise"
+    middle = thresholds.input_rise if rising else thresholds.input_fall
+    crossed = []
+    for share in slew_shares(thresholds, rising) + (middle,):
+        at = characterise.crossing(time, volts, share * vdd, rising, characterise.START, stop)
+        if at is None:
+            raise spice.SimulationError(f"{where}: v({node}) never crosses {share * vdd:.4f} V "
+                                        f"by {stop:.4e} s")
+        crossed.append(at)
+    first, second, half = crossed
+    return second - first, half - (characterise.START + CURRENT_TURN / 2)
+
+
+def current_times(plots, runs, vdd, thresholds):
+    """Each run's pin and capacitor times and their ratios, in deck order."""
     if len(plots) != len(runs):
-        raise spice.SimulationError(f"{len(plots)} driver transients, {len(runs)} expected")
-    stop = driver_stop(runs)
-    step = characterise.START + DRIVER_EDGE / 2
+        raise spice.SimulationError(f"{len(plots)} current transients, {len(runs)} expected")
+    stop = current_stop(runs, vdd)
     found = []
     for plot, run in zip(plots, runs):
-        where = f"{run.cell} pin {run.pin} input {run.input_edge} with {run.when}"
-        rising = run.input_edge == "rise"
-        level = (thresholds.input_rise if rising else thresholds.input_fall) * vdd
-        times = []
-        for node in (run.pin.lower(), f"ref_{run.pin.lower()}"):
-            try:
-                time, volts = plot["time"], plot[f"v({node})"]
-            except KeyError as error:
-                raise spice.SimulationError(f"{where}: waveform {error} is missing") from None
-            if time[-1] < stop * (1 - 1e-6):
-                raise spice.SimulationError(f"{where}: transient ends at {time[-1]:.4e} s, "
-                                            f"{stop:.4e} s expected")
-            crossed = characterise.crossing(time, volts, level, rising, characterise.START, stop)
-            if crossed is None:
-                raise spice.SimulationError(f"{where}: v({node}) never crosses {level:.4f} V "
-                                            f"by {stop:.4e} s")
-            times.append(crossed - step)
-        found.append(DriverMatch(run, times[0], times[1], driver_ratio(*times, run.setting)))
+        pin_slew, pin_delay = node_times(plot, run.pin.lower(), run, vdd, thresholds, stop)
+        capacitor_slew, capacitor_delay = node_times(plot, "reference", run, vdd, thresholds, stop)
+        found.append(CurrentMatch(run, pin_slew, capacitor_slew, pin_delay, capacitor_delay,
+                                  match_ratio(pin_slew, capacitor_slew, run.setting),
+                                  match_ratio(pin_delay, capacitor_delay, run.setting)))
     return found
 
 
-def driver_worst(matches):
-    """The match farthest past its bound."""
+def current_worst(matches, figure):
+    """The match farthest past its bound by figure, "slew" or "delay"."""
     if not matches:
-        raise ValueError("no pin to judge against a driver")
-    if not all(np.isfinite(match.ratio) for match in matches):
-        raise ValueError("a driver ratio is not finite")
-    return max(matches, key=lambda match: match.ratio)
+        raise ValueError("no pin to judge under a current")
+    ratios = [getattr(match, f"{figure}_ratio") for match in matches]
+    if not all(np.isfinite(ratio) for ratio in ratios):
+        raise ValueError(f"a {figure} ratio is not finite")
+    return matches[int(np.argmax(ratios))]
 
 
-def driver_spread(matches):
-    """Largest over least and largest less least of the pin time over the states,
-    by (cell, pin, edge)."""
+def slew_spread(matches):
+    """Largest over least and largest less least of the pin's slew-window time over the
+    states, by (cell, pin, edge)."""
+    if not matches:
+        raise ValueError("no pin time to spread")
     times = {}
     for match in matches:
         run = match.run
-        times.setdefault((run.cell, run.pin, run.input_edge), []).append(match.pin_time)
-    if not all(min(found) > 0 for found in times.values()):
+        times.setdefault((run.cell, run.pin, run.input_edge), []).append(match.pin_slew)
+    if not all(np.all(np.isfinite(found)) and min(found) > 0 for found in times.values()):
         raise ValueError("a pin time is not positive")
     return {key: (max(found) / min(found), max(found) - min(found)) for key, found in times.items()}
 

@@ -519,15 +519,18 @@ def test_split_share_at_the_current_stray_and_at_the_middle():
 
 
 # ------------------------------------------------------------------------------
-#  Input charge to the delay threshold
+#  Input charge between the slew thresholds
 # ------------------------------------------------------------------------------
+
+SHARE = 0.6                           # of VDD, between the 20% and 80% crossings
+
 
 def _charges(first, second, edge="rise"):
     sign = 1 if edge == "rise" else -1
     other = "fall" if edge == "rise" else "rise"
-    return [characterise.PinCharge("B", (("A", 0),), edge, sign * first),
-            characterise.PinCharge("B", (("A", 1),), edge, sign * second),
-            characterise.PinCharge("B", (("A", 0),), other, -sign * 1e-15)]
+    return [characterise.PinCharge("B", (("A", 0),), edge, sign * first, SHARE),
+            characterise.PinCharge("B", (("A", 1),), edge, sign * second, SHARE),
+            characterise.PinCharge("B", (("A", 0),), other, -sign * 1e-15, SHARE)]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -535,21 +538,43 @@ def _charges(first, second, edge="rise"):
 def test_pin_capacitance_takes_the_larger_state_in_both_orders(edge, first, second, level):
     found = characterise.pin_capacitance(_charges(first, second, edge), VDD)
     value, setting = found["B"][edge]
-    assert value == pytest.approx(3.6e-15 / (VDD / 2))
+    assert value == pytest.approx(3.6e-15 / (SHARE * VDD))
+    assert setting.side == (("A", level),)
+    other = "fall" if edge == "rise" else "rise"
+    assert found["B"][other][0] == pytest.approx(1e-15 / (SHARE * VDD))
+
+
+@pytest.mark.parametrize("shares, level", [((0.6, 0.5), 1), ((0.5, 0.6), 0)])
+def test_pin_capacitance_divides_each_charge_by_its_own_window(shares, level):
+    charges = [characterise.PinCharge("B", (("A", number),), "rise", 3e-15, share)
+               for number, share in enumerate(shares)]
+    charges.append(characterise.PinCharge("B", (), "fall", -1e-15, SHARE))
+    value, setting = characterise.pin_capacitance(charges, VDD)["B"]["rise"]
+    assert value == pytest.approx(3e-15 / (0.5 * VDD))
     assert setting.side == (("A", level),)
 
 
 def test_pin_capacitance_rejects_a_wrong_sign_and_a_missing_edge():
     charges = _charges(3.0e-15, 3.6e-15)
-    flipped = [charges[0], characterise.PinCharge("B", (("A", 1),), "rise", -3.6e-15), charges[2]]
-    with pytest.raises(CharacteriseError, match="wrong sign"):
+    flipped = [charges[0], characterise.PinCharge("B", (("A", 1),), "rise", -3.6e-15, SHARE),
+               charges[2]]
+    with pytest.raises(CharacteriseError, match="pin B input rise with A: .* wrong sign"):
         characterise.pin_capacitance(flipped, VDD)
     with pytest.raises(CharacteriseError, match="no fall edge"):
         characterise.pin_capacitance(charges[:2], VDD)
     with pytest.raises(CharacteriseError, match="no input charge"):
         characterise.pin_capacitance([], VDD)
     with pytest.raises(CharacteriseError, match="wrong sign"):
-        characterise.pin_capacitance([characterise.PinCharge("B", (), "rise", float("nan"))], VDD)
+        characterise.pin_capacitance([characterise.PinCharge("B", (), "rise", float("nan"),
+                                                             SHARE)], VDD)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.6, 1.2, float("nan")])
+def test_pin_capacitance_rejects_a_garbled_window(share):
+    charges = _charges(3.0e-15, 3.6e-15)
+    charges[1] = characterise.PinCharge("B", (("A", 1),), "rise", 3.6e-15, share)
+    with pytest.raises(CharacteriseError, match="pin B input rise with A: slew thresholds"):
+        characterise.pin_capacitance(charges, VDD)
 
 
 def test_side_states_cover_every_level_of_the_others():

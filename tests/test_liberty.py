@@ -44,12 +44,12 @@ def _plan():
     grid = Grid((1e-11, 1e-10, 1e-9), (1e-15, 1e-14, 1e-13))
     plan = CellPlan(None, logic, None, grid, pin_point=PinPoint(1e-10, 1e-14))
 
-    # charge to the delay threshold; B's rise is set by A low, its fall by A high
+    # charge between the slew thresholds; B's rise is set by A low, its fall by A high
     for pin, other, charges in (("A", "B", ((0.7e-15, -0.6e-15), (0.9e-15, -0.8e-15))),
                                 ("B", "A", ((1.2e-15, -0.5e-15), (1.0e-15, -0.7e-15)))):
         for level, (rise, fall) in enumerate(charges):
-            plan.pins += [PinCharge(pin, ((other, level),), "rise", rise),
-                          PinCharge(pin, ((other, level),), "fall", fall)]
+            plan.pins += [PinCharge(pin, ((other, level),), "rise", rise, 0.6),
+                          PinCharge(pin, ((other, level),), "fall", fall, 0.6)]
     for number, state in enumerate(states):
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
@@ -87,14 +87,14 @@ def test_written_library_reads_back(tmp_path):
     for pin in cell.get_groups("pin"):
         assert pin["related_power_pin"] == "VPWR" and pin["related_ground_pin"] == "VGND"
 
-    # input capacitance: charge to the delay threshold over VDD / 2, largest state
+    # input capacitance: charge between the slew thresholds over 0.6 VDD, largest state
     pin_a = cell.get_group("pin", "A")
-    assert float(pin_a["rise_capacitance"]) == pytest.approx(0.9e-15 / 0.9 * 1e12)
-    assert float(pin_a["fall_capacitance"]) == pytest.approx(0.8e-15 / 0.9 * 1e12)
-    assert float(pin_a["capacitance"]) == pytest.approx(0.5 * (1.7e-15 / 0.9 * 1e12))
+    assert float(pin_a["rise_capacitance"]) == pytest.approx(0.9e-15 / 1.08 * 1e12)
+    assert float(pin_a["fall_capacitance"]) == pytest.approx(0.8e-15 / 1.08 * 1e12)
+    assert float(pin_a["capacitance"]) == pytest.approx(0.5 * (1.7e-15 / 1.08 * 1e12))
     pin_b = cell.get_group("pin", "B")
-    assert float(pin_b["rise_capacitance"]) == pytest.approx(1.2e-15 / 0.9 * 1e12)
-    assert float(pin_b["fall_capacitance"]) == pytest.approx(0.7e-15 / 0.9 * 1e12)
+    assert float(pin_b["rise_capacitance"]) == pytest.approx(1.2e-15 / 1.08 * 1e12)
+    assert float(pin_b["fall_capacitance"]) == pytest.approx(0.7e-15 / 1.08 * 1e12)
 
     # one timing group a state, with its own when and tables by output edge
     output = cell.get_group("pin", "Y")
@@ -148,7 +148,7 @@ def test_dropped_state_is_not_written(tmp_path):
 
 def test_wrong_signed_charge_fails():
     plan = _plan()
-    plan.pins[1] = PinCharge("A", (("B", 0),), "fall", 0.6e-15)
+    plan.pins[1] = PinCharge("A", (("B", 0),), "fall", 0.6e-15, 0.6)
     with pytest.raises(CharacteriseError, match="pin A input fall with !B"):
         liberty.cell_view(plan, 1.0, 1.8)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ebbcurrent import cli, record, stages
+from ebbcurrent import cli, pending, record, stages
 from ebbcurrent.record import RecordError
 
 ROOT = Path(__file__).parent.parent
@@ -32,6 +32,22 @@ max    = 10
 name   = "paths_compared"
 figure = "paths.compared"
 min    = 24
+"""
+
+CI_CONFIG = """\
+name = "ebbcurrent"
+
+[[spec]]
+name   = "scaling"
+figure = "fits.scaling_spread_pct"
+max    = 10
+"""
+
+EXCLUDED = """\
+[[cell]]
+name     = "sky130_fd_sc_hd__fa_1"
+error    = "worst centre 0.516 of max(5%, 2 ps) after 3 passes"
+measured = "{digest}"
 """
 
 # ------------------------------------------------------------------------------
@@ -66,13 +82,22 @@ def _open_item(key, figure=None):
 @pytest.fixture
 def project(tmp_path):
     (tmp_path / "pending").write_text(PENDING)
+    (tmp_path / "ebbcurrent-full.toml").write_text(CONFIG)
+    (tmp_path / "ebbcurrent.toml").write_text(CI_CONFIG)
+    (tmp_path / "excluded.toml").write_text(EXCLUDED.format(digest=DIGEST))
     return tmp_path
+
+
+def _rule_inputs(project):
+    return {"configurations": [project / "ebbcurrent.toml", project / "ebbcurrent-full.toml"],
+            "excluded": project / "excluded.toml", "corner": "tt"}
 
 
 def _check(project, text, digest=DIGEST):
     path = project / "signoff_full_tt.txt"
     path.write_text(text)
-    return record.check(path, digest, project / "pending", config="signoff/ebbcurrent-full.toml")
+    return record.check(path, digest, project / "pending", config="signoff/ebbcurrent-full.toml",
+                        **_rule_inputs(project))
 
 
 # ------------------------------------------------------------------------------
@@ -185,6 +210,42 @@ def test_open_item_with_no_row_fails(project, key):
         _check(project, text)
 
 
+def test_open_item_under_a_stale_exclusion_row_fails(project):
+    (project / "excluded.toml").write_text(EXCLUDED.format(digest="fedcba9876543210"))
+    text = _text("OPEN", (("liberty", "open 11/12"),),
+                 [_open_item("liberty:sky130_fd_sc_hd__fa_1/tt/present")])
+    with pytest.raises(RecordError, match="which the gate rule refuses: .* measured "
+                                          "sky130_fd_sc_hd__fa_1 at digest fedcba9876543210"):
+        _check(project, text)
+
+
+def test_open_item_under_an_unlisted_exclusion_row_fails(project):
+    (project / "excluded.toml").write_text("# nothing left out\n")
+    text = _text("OPEN", (("liberty", "open 11/12"),),
+                 [_open_item("liberty:sky130_fd_sc_hd__fa_1/tt/present")])
+    with pytest.raises(RecordError, match="does not list sky130_fd_sc_hd__fa_1"):
+        _check(project, text)
+
+
+def test_open_item_under_a_row_that_also_covers_a_gate_fails(project):
+    (project / "pending").write_text(
+        "ebbcurrent*:spec:paths_*  fa_1 keeps one design unmapped, so fewer arrivals\n")
+    text = _text("OPEN", (("spec", "open 28/29"),),
+                 [_open_item("spec:paths_compared", "paths.compared")])
+    refusal = (r"paths_compared stands under ebbcurrent\*:spec:paths_\* \(line 1\), which the "
+               r"gate rule refuses: covers the accuracy gates ebbcurrent-full paths_worst_pct")
+    with pytest.raises(RecordError, match=refusal):
+        _check(project, text)
+
+
+def test_open_item_with_an_unreadable_configuration_fails(project):
+    (project / "ebbcurrent.toml").write_text("[[spec]\n")
+    text = _text("OPEN", (("spec", "open 28/29"),),
+                 [_open_item("spec:paths_compared", "paths.compared")])
+    with pytest.raises(pending.PendingError, match="unreadable configuration"):
+        _check(project, text)
+
+
 def test_row_of_another_configuration_covers_nothing(project):
     (project / "pending").write_text(
         "ebbcurrent:liberty:sky130_fd_sc_hd__fa_1/tt/present  left out by the exclusion list\n")
@@ -238,7 +299,6 @@ def _report(verdict, spec_items, notes=()):
 def _write(tmp_path, report):
     (tmp_path / "report.json").write_text(json.dumps(report, indent=1))
     config = tmp_path / "ebbcurrent-full.toml"
-    config.write_text(CONFIG)
     text = record.render(record.read_report(tmp_path / "report.json"),
                          config, DIGEST,
                          "ngspice-45", HEAD, ["ebbcurrent/record.py", "tests/test_record.py"])
@@ -256,7 +316,7 @@ def test_written_record_reads_back(project):
     assert lines[0].startswith("# written by python -m ebbcurrent record")
     assert "make full" in lines[0]
 
-    found = record.check(path, DIGEST, project / "pending")
+    found = record.check(path, DIGEST, project / "pending", **_rule_inputs(project))
     assert found.fields["verdict"] == "OPEN"
     assert found.fields["commit"] == (f"{HEAD} with uncommitted changes to ebbcurrent/record.py, "
                                       f"tests/test_record.py")
@@ -276,7 +336,7 @@ def test_written_gate_item_is_refused(project):
               "pending": "a gate row that make test refuses"}]
     _, path = _write(project, _report("OPEN", items))
     with pytest.raises(RecordError, match="spec:paths_worst_pct is an accuracy gate"):
-        record.check(path, DIGEST, project / "pending")
+        record.check(path, DIGEST, project / "pending", **_rule_inputs(project))
 
 
 def test_written_failed_item_keeps_its_state(project):
@@ -286,7 +346,7 @@ def test_written_failed_item_keeps_its_state(project):
     text, path = _write(project, report)
     assert 'item fail  spec:paths_worst_pct {"text": "12.5 % (at most 10)", ' in text
     with pytest.raises(RecordError, match="sign-off verdict FAIL"):
-        record.check(path, DIGEST, project / "pending")
+        record.check(path, DIGEST, project / "pending", **_rule_inputs(project))
 
 
 def test_clean_tree_names_the_commit_alone(tmp_path):
@@ -325,19 +385,48 @@ def test_report_lacking_a_key_fails(tmp_path, key):
 #  Command
 # ------------------------------------------------------------------------------
 
+def _command(project, *configurations):
+    arguments = ["record", "--report", str(project / "report.json"),
+                 "--out", str(project / "reports" / "signoff_full_tt.txt"),
+                 "--excluded", str(project / "excluded.toml"),
+                 "--pending", str(project / "pending"), "--corner", "tt"]
+    for name in configurations:
+        arguments += ["--config", str(project / name)]
+    return cli.main(arguments)
+
+
 @pytest.mark.parametrize("verdict, status", [("PASS", 0), ("PARTIAL", 1)])
-def test_command_writes_the_record_and_judges_it(project, monkeypatch, capsys, verdict, status):
+@pytest.mark.parametrize("order", [("ebbcurrent-full.toml", "ebbcurrent.toml"),
+                                   ("ebbcurrent.toml", "ebbcurrent-full.toml")])
+def test_command_writes_the_record_and_judges_it(project, monkeypatch, capsys, verdict, status,
+                                                 order):
     monkeypatch.chdir(ROOT)
     (project / "report.json").write_text(json.dumps(_report(verdict, [])))
-    (project / "config.toml").write_text(CONFIG)
-    out = project / "reports" / "signoff_full_tt.txt"
-    assert cli.main(["record", "--report", str(project / "report.json"),
-                     "--config", str(project / "config.toml"), "--out", str(out),
-                     "--pending", str(project / "pending"), "--corner", "tt"]) == status
-    found = record.read(out)
+    assert _command(project, *order) == status
+    found = record.read(project / "reports" / "signoff_full_tt.txt")
     assert found.fields["verdict"] == verdict
+    assert found.fields["configuration"] == (project / "ebbcurrent-full.toml").as_posix()
     assert found.fields["digest"] == stages.measurement_digest("tt", stages.own_header("tt"))
     assert capsys.readouterr().out.startswith("# written by python -m ebbcurrent record")
+
+
+def test_command_open_item_under_a_stale_exclusion_row_fails(project, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    item = {"name": "sky130_fd_sc_hd__fa_1/tt/present", "status": "fail", "text": "left out",
+            "pending": "left out by the exclusion list after three passes"}
+    report = _report("OPEN", [])
+    report["checks"]["liberty"] = {"status": "open", "notes": [], "items": [item]}
+    report["checks"]["spec"]["status"] = "pass"
+    (project / "report.json").write_text(json.dumps(report))
+    assert _command(project, "ebbcurrent-full.toml", "ebbcurrent.toml") == 1
+    assert "which the gate rule refuses" in capsys.readouterr().err
+
+
+def test_command_without_the_configuration_of_the_report_fails(project, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    (project / "report.json").write_text(json.dumps(_report("PASS", [])))
+    assert _command(project, "ebbcurrent.toml") == 1
+    assert "a report of ebbcurrent-full, which no --config names" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

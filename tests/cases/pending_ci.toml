@@ -1,6 +1,9 @@
 # ==============================================================================
-#  pending_config.toml  spec rows for the report gate tests
+#  pending_ci.toml  CI configuration without the timed paths
 # ==============================================================================
+
+include = "tests/cases/pending_limits.toml"
+name    = "ebbcurrent"
 
 [[spec]]
 name   = "playback_ids"
@@ -11,3 +14,8 @@ max    = 5
 name   = "scaling"
 figure = "fits.scaling_spread_pct"
 max    = 10
+
+[[spec]]
+name    = "pins_delay_match"
+figure  = "pins.delay_match_worst_of_bound"
+stretch = true

@@ -1,6 +1,6 @@
-* pin_driver.sp  $cell pins and their written capacitance behind resistors at $corner
+* pin_current.sp  $cell pins and their written capacitance under one current at $corner
 * ==============================================================================
-*  pin_driver.sp  pin delay against its written capacitance, one driver
+*  pin_current.sp  pin slew against its written capacitance, constant current
 * ==============================================================================
 
 $model_header
@@ -16,10 +16,21 @@ Vgnd    VGND   0      0
 Vnb     VNB    0      0
 
 * ------------------------------------------------------------------------------
-*  Each input and its capacitor behind equal resistors, outputs at the load
+*  Source controls
+* ------------------------------------------------------------------------------
+
+* The turn takes the sources from pulling toward the starting rail to pushing
+* away from it, so the operating point holds each driven node at that rail.
+Vturn   turn   0      pwl(0 -1 $start -1 $end 1)
+Vsense  sense  0      1
+Vamp    amp    0      0
+
+* ------------------------------------------------------------------------------
+*  Each input under a current source or held, the reference capacitor, loads
 * ------------------------------------------------------------------------------
 
 $inputs
+$reference
 $outputs
 Xdut    $ports $cell
 

@@ -1,0 +1,1 @@
+# no cell or arc state is left out

@@ -1,0 +1,5 @@
+# a spec table left unclosed
+name = "ebbcurrent"
+
+[[spec]
+name = "scaling"

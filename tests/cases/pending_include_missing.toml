@@ -1,0 +1,3 @@
+# a configuration whose included limits file does not exist
+include = "tests/cases/pending_absent_limits.toml"
+name    = "ebbcurrent"

@@ -12,12 +12,12 @@ The flow runs in stages that hand files to each other under `build/`. The stages
 | Device sweeps | device list | `build/tables/CORNER/MODEL_wW_lL.npz` | `ebbcurrent.devices`, `ebbcurrent.tables` |
 | Fits and studies | tables, ring and chain runs | R_eff, Cg and Cd per um, ring and taper figures, histograms | `ebbcurrent.fits`, `ebbcurrent.studies`, `ebbcurrent.reports` |
 | Function and arc states | cell netlists, one DC deck a cell | truth tables, Liberty functions, arc states with when and sdf_cond | `ebbcurrent.cells` |
-| Cell characterisation | arc states, the kit Liberty's header values and index grids, device fits | delay, transition, input charge and output current vectors on refined grids, and each pin's charge to the delay threshold in every state of the other inputs | `ebbcurrent.kitlib`, `ebbcurrent.characterise`, `ebbcurrent.ccs` |
+| Cell characterisation | arc states, the kit Liberty's header values and index grids, device fits | delay, transition, input charge and output current vectors on refined grids, and each pin's charge between the slew thresholds in every state of the other inputs | `ebbcurrent.kitlib`, `ebbcurrent.characterise`, `ebbcurrent.ccs` |
 | Liberty | characterised cells, the kit LEF's areas, `signoff/excluded.toml` | `build/lib/ebbcurrent__tt_025C_1v80.lib` (NLDM, pin capacitance, CCS output current, receiver capacitance) and its clkinv_8 sample | `ebbcurrent.liberty` |
 | First-order arc estimates | Liberty, cell netlists, device fits | 0.69 R_eff C summed over the switching stages of every arc state against its measured delay, `build/reports/first_order_arcs_tt.{png,txt}` | `ebbcurrent.arcs`, `ebbcurrent.reports` |
 | Mapping and SDF | Liberty, `synth/designs/*.v`, `synth/map.ys`, `sta/sdf.tcl` | netlists mapped by Yosys and ABC, cell counts, SDF written and read back by OpenSTA | `ebbcurrent.synth` |
 | Timed paths | Liberty, mapped netlists, `sta/paths.tcl`, the kit's cell netlists | OpenSTA arrivals under `set_case_analysis` against ngspice runs of the same netlist with the same input vector | `ebbcurrent.paths` |
-| Verification | tables, Liberty, direct runs | DC and transient table playback, step responses, model-card hand values, pin capacitance against a driver and against the devices, CCS rebuild and receiver capacitance against direct runs | `ebbcurrent.verify`, `ebbcurrent.bench` |
+| Verification | tables, Liberty, direct runs | DC and transient table playback, step responses, model-card hand values, pin capacitance under a constant current and against the devices, CCS rebuild and receiver capacitance against direct runs | `ebbcurrent.verify`, `ebbcurrent.bench` |
 | Sign-off record | sign-off's report of every cell | `reports/signoff_full_tt.txt`, with the verdict, every figure, the commit and the digest of the measuring sources | `ebbcurrent.record` |
 
 `ebbcurrent.stages` runs the stages in order and `ebbcurrent.cli` parses the commands.
@@ -36,7 +36,7 @@ Each distinct (model, W, L) is swept once per corner with the body at its rail. 
 
 The function of each cell comes from an ngspice DC run over every input vector, reduced with sympy's SOPform. Each input, output and side state in which the output follows the input is one arc state, written as its own timing group with `when` and `sdf_cond`. One deck runs a cell's arc states over the whole grid and the centres of its grid cells, one transient a point with the input rising and then falling, through 0 V sources that give the load current and the input charge. Each grid point also gives an output current vector (10 to 20 points placed on the output voltage from 1% to 99% of the swing, the current into the load at each) and, per input pin, the receiver capacitance of each half of the input swing. The first grid is the kit's index_1 and the cell's own index_2, and a grid cell whose centre misses the interpolated table, or the CCS waveform rebuilt there, by more than half of max(5%, 2 ps) gets both midpoints added, three passes at most. A cell that still misses is left out of the Liberty by `signoff/excluded.toml` and stands in `signoff/pending`.
 
-The rise_capacitance and fall_capacitance of an input pin are its input charge from the start of that edge to the delay threshold, over half of VDD, at the fourth slew of the kit's index_1 (0.1225 ns) with every output at the fourth load of the kit cell's own index_2, the largest over every state of the other inputs. OpenSTA loads a driver with the pin capacitance alone, and the delay is what adds along a path, so the charge up to the delay threshold is written and not the charge over the whole swing. capacitance is the mean of the two. The receiver capacitance tables keep both halves of the swing at the same load.
+The rise_capacitance and fall_capacitance of an input pin are its input charge between the 20% and 80% crossings of that edge, over 0.6 VDD, at the fourth slew of the kit's index_1 (0.1225 ns) with every output at the fourth load of the kit cell's own index_2, the largest over every state of the other inputs. OpenSTA loads a driver with the pin capacitance alone and passes the driver's transition on to the next stage, so the written value is the mean capacitance that the pin presents while its input crosses the slew window, which gives a driver that acts as a current source in that window the right transition. capacitance is the mean of the two. The receiver capacitance tables keep both halves of the swing at the same load.
 
 The designs under `synth/designs/` (an 8-bit adder mapped by ABC, the same adder built of fa_1 by hand, a 4-bit comparator, a 4-bit 4-to-1 mux and an 8-bit parity tree) are mapped with the written Liberty and their SDF is read back. A design that instantiates a cell left out of the Liberty stands in `signoff/pending` by name, and one that instantiates a cell outside the configuration in hand is named as such.
 
@@ -51,7 +51,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | `signoff/ebbcurrent.toml` | the CI sample: clkinv_8, nand2_1 and buf_1, which mapping needs, and xnor2_1 | `make test`, in CI |
 | `signoff/ebbcurrent-full.toml` | all eight library cells | `make full`, outside CI, whose record `reports/signoff_full_tt.txt` is committed |
 
-The timed paths stand only in the configuration of every cell, because on the CI sample's mapping they miss their bound, as `signoff/pending` states. A unit test fails when that record is missing, garbled, older than the measuring sources by its digest, or ends in a verdict other than PASS or OPEN on rows that the gate rule accepts. Items not met or not built yet stand in `signoff/pending`, one row each with its reason, and so does each test case that fails and is kept as a listed miss (marked as a strict xfail in pytest, so that a case that starts to pass fails the tests until its mark and its row go).
+Both configurations time the paths of the designs that their cells map. A unit test fails when the record of `make full` is missing, garbled, older than the measuring sources by its digest, or ends in a verdict other than PASS or OPEN on rows that the gate rule accepts. Items not met or not built yet stand in `signoff/pending`, one row each with its reason, and so does each test case that fails and is kept as a listed miss (marked as a strict xfail in pytest, so that a case that starts to pass fails the tests until its mark and its row go). `python -m ebbcurrent pending` judges every row by its key against both configurations, never by its wording: a `plan:` row names the figures that it defers and fails once either configuration judges one of them, a row of a left-out part stands only while `signoff/excluded.toml` lists the part with the digest of the measuring sources in hand, a `test:` row needs its strict xfail, and no row may name an accuracy gate. The key forms are listed at the head of `signoff/pending`.
 
 ## 2 Set-up
 
