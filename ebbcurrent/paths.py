@@ -542,6 +542,30 @@ class OwnPath:
     stages:  list
 
 
+def walk(design, views, path, vector, start_rises):
+    """Every net's levels before and after the start's edge under the vector, the index
+    of the level after it, and each cell along the path as (where, instance, input
+    pin, output pin); each cell's input and output must both switch."""
+    levels = {name: np.array([level, level], np.uint8) for name, level in vector.items()}
+    levels[path.start] = np.array([0, 1], np.uint8)
+    values = evaluate(design, views, levels)
+    by_name = {instance.name: instance for instance in design.instances}
+
+    found = []
+    for first, second in stage_pins(path):
+        name, _, port = first.rpartition("/")
+        output = second.rpartition("/")[2]
+        instance = by_name.get(name)
+        where = f"{design.top}: stage {first} to {second} of {path.start} to {path.end}"
+        if instance is None or port not in instance.pins or output not in instance.pins:
+            raise PathError(f"{where}: not in the netlist")
+        nets = [_resolve(design, instance.pins[pin]) for pin in (port, output)]
+        if any(values[net][0] == values[net][1] for net in nets):
+            raise PathError(f"{where}: the vector does not carry the edge through it")
+        found.append((where, instance, port, output))
+    return values, int(start_rises), found
+
+
 def own_arrival(design, views, arcs, path, vector, start_rises, timed, slew):
     """Arrival at a path's end from the timing group of each stage whose when state
     holds under the vector, each at the transition of the stage before on its own
@@ -551,27 +575,16 @@ def own_arrival(design, views, arcs, path, vector, start_rises, timed, slew):
     transition, and the delays OpenSTA's arrival, so that the tables, the group
     and the load are known to be the ones OpenSTA timed.
     """
-    levels = {name: np.array([level, level], np.uint8) for name, level in vector.items()}
-    levels[path.start] = np.array([0, 1], np.uint8)
-    values = evaluate(design, views, levels)
-    final = int(start_rises)
-    by_name = {instance.name: instance for instance in design.instances}
     if len(timed.stages) != len(path.pins) // 2:
         raise PathError(f"path from {path.start} to {path.end}: {len(timed.stages)} reported "
                         f"stages for {len(path.pins) // 2} cells")
+    values, final, cells_along = walk(design, views, path, vector, start_rises)
 
     stages, arrival, own_slew = [], 0.0, slew
-    for (first, second), reported in zip(stage_pins(path), timed.stages):
-        name, _, port = first.rpartition("/")
-        output = second.rpartition("/")[2]
-        instance = by_name.get(name)
-        where = f"{design.top}: stage {first} to {second} of {path.start} to {path.end}"
-        if instance is None or port not in instance.pins or output not in instance.pins:
-            raise PathError(f"{where}: not in the netlist")
+    for (where, instance, port, output), reported in zip(cells_along, timed.stages):
+        name = instance.name
         inputs, _ = views[instance.cell]
         nets = {pin: _resolve(design, instance.pins[pin]) for pin in (*inputs, output)}
-        if any(values[nets[pin]][0] == values[nets[pin]][1] for pin in (port, output)):
-            raise PathError(f"{where}: the vector does not carry the edge through it")
         rises = bool(values[nets[port]][final])
         output_rises = bool(values[nets[output]][final])
 
@@ -1047,26 +1060,14 @@ class StageNode:
 def stage_nodes(design, views, path, vector, start_rises):
     """The input and output net of each cell along a path, with the edge that each
     takes under the vector."""
-    levels = {name: np.array([level, level], np.uint8) for name, level in vector.items()}
-    levels[path.start] = np.array([0, 1], np.uint8)
-    values = evaluate(design, views, levels)
-    final = int(start_rises)
-    by_name = {instance.name: instance for instance in design.instances}
+    values, final, cells_along = walk(design, views, path, vector, start_rises)
 
     nodes, previous = [], _resolve(design, path.start)
-    for first, second in stage_pins(path):
-        name, _, port = first.rpartition("/")
-        output = second.rpartition("/")[2]
-        instance = by_name.get(name)
-        where = f"{design.top}: stage {first} to {second} of {path.start} to {path.end}"
-        if instance is None or port not in instance.pins or output not in instance.pins:
-            raise PathError(f"{where}: not in the netlist")
+    for where, instance, port, output in cells_along:
         source, target = (_resolve(design, instance.pins[pin]) for pin in (port, output))
         if source != previous:
             raise PathError(f"{where}: its input {source} is not the net {previous} before it")
-        if any(values[net][0] == values[net][1] for net in (source, target)):
-            raise PathError(f"{where}: the vector does not carry the edge through it")
-        nodes.append(StageNode(name, source, target, bool(values[source][final]),
+        nodes.append(StageNode(instance.name, source, target, bool(values[source][final]),
                                bool(values[target][final])))
         previous = target
     if not nodes or previous != _resolve(design, path.end):
