@@ -411,7 +411,7 @@ One capacitance cannot hold both the delay and the transition of every driver in
      - -18.5%
      - max(5%, 2 ps)
 
-Into the written capacitance this weak driver is slower to its delay threshold and faster across its slew window than into the pin, so one capacitance holds neither its delay nor its transition into the Miller receiver. The timed paths of section 10 meet their bound as whole paths.
+Into the written capacitance this weak driver is slower to its delay threshold and faster across its slew window than into the pin, so one capacitance holds neither its delay nor its transition into the Miller receiver. Whole paths through such a stage can miss the bound of section 10, and a path from nor3_1 C falling into the A pins of two clkinv_8 fails it.
 
 5 Output current
 ================
@@ -624,7 +624,7 @@ Each input pin carries ``receiver_capacitance1_rise`` and ``_fall`` and ``receiv
      - 2.422
      - 2.865
 
-Each half lies within 0.75 to 1.40 times the gate capacitance of the devices. The second half is the larger on every falling edge, and the first half on 15 of the 18 rising edges. The receiver bench runs each pin directly at the middle of every slew interval and compares C1 and C2 interpolated there. ``make full`` judges all 18 pins, 17 under 10 fF and one of 10 fF or more (clkinv_8 A), and the CI configuration judges the six pins of its sample. In ``make full`` at commit 9fd2b2e the worst small pin is fa_1 B, whose receiver_capacitance2_rise at 202.4 ps is 3.9847 fF written against 4.0982 fF direct (``receiver.small_pins_worst_ff`` 0.113, at most 0.25). The worst large pin is clkinv_8 A, whose receiver_capacitance2_rise at 105.1 ps is 16.7666 fF against 16.8901 fF (``receiver.large_pins_worst_ff`` 0.124, at most 1.0). In the CI run of commit 6bd1352 the two figures are 0.044 fF and 0.124 fF.
+Each half lies within 0.75 to 1.40 times the gate capacitance of the devices. The second half is the larger on every falling edge, and the first half on 15 of the 18 rising edges. The receiver bench runs each pin directly at the middle of every slew interval and compares C1 and C2 interpolated there. ``make full`` judges all 18 pins, 17 under 10 fF and one of 10 fF or more (clkinv_8 A), and the CI configuration judges the six pins of its sample. These figures are taken in each pin's first arc state, and its other arc states are not compared; in them some small pins lie further from direct runs than the bound, xnor2_1 B with A high among them. In ``make full`` at commit 9fd2b2e the worst small pin in its first state is fa_1 B, whose receiver_capacitance2_rise at 202.4 ps is 3.9847 fF written against 4.0982 fF direct (``receiver.small_pins_worst_ff`` 0.113, at most 0.25). The worst large pin is clkinv_8 A, whose receiver_capacitance2_rise at 105.1 ps is 16.7666 fF against 16.8901 fF (``receiver.large_pins_worst_ff`` 0.124, at most 1.0). In the CI run of commit 6bd1352 the two figures are 0.044 fF and 0.124 fF.
 
 7 Sign-off
 ==========
@@ -695,7 +695,7 @@ The results of both runs are listed below. The CI sample's column comes from the
    * - paths.worst_pct
      - 9.45%
      - 9.45%
-     - at most 10%
+     - at most 10% on the compared paths; paths that the bench does not compare fail it (section 10)
    * - paths.own_arcs_worst_pct
      - 7.32%
      - 7.41%
@@ -1150,7 +1150,7 @@ On the whole library, in ``make full`` at commit 9fd2b2e, the bench found no vec
      - -0.35
      - -1.78
 
-The worst error is 9.45%, on parity8 from d[3] rising to p (330.20 ps against 301.68 ps), so ``paths.worst_pct`` meets its bound of 10% with 0.55 points to spare. The path's own arcs give -1.33% there, so the slew merge makes 114.1% of OpenSTA's error on that path. The worst arrival from the own arcs is 7.41% (``paths.own_arcs_worst_pct``, compare4 b[1] falling to lt), where OpenSTA gives the same. OpenSTA is the slower on 19 of the 30 arrivals. adder8_fa, the chain of eight fa_1, lies within 1.22% on every arrival.
+The worst error of the compared paths is 9.45%, on parity8 from d[3] rising to p (330.20 ps against 301.68 ps), so ``paths.worst_pct`` meets its bound of 10% on them with 0.55 points to spare. Paths that the bench does not compare fail the bound: compare4 from a[3] falling to lt, through the load that the a21oi_2 driving gt presents while it switches, and parity8 from d[1] rising to p, through OpenSTA's slew merge. The path's own arcs give -1.33% there, so the slew merge makes 114.1% of OpenSTA's error on that path. The worst arrival from the own arcs is 7.41% (``paths.own_arcs_worst_pct``, compare4 b[1] falling to lt), where OpenSTA gives the same. OpenSTA is the slower on 19 of the 30 arrivals. adder8_fa, the chain of eight fa_1, lies within 1.22% on every arrival.
 
 On the CI sample's mapping, in the CI run of commit 6bd1352, ABC has clkinv_8 as its only inverter, so nand2_1 often drives clkinv_8. The bench found a vector for every path that it took, and adder8 is compared on its paths from b[2], a[2] and a[0] to sum[7], of 11 to 13 cells. One compared path passes xnor2_1 B with A low and four with A high. The largest move of a held side input was 6.11% of VDD (adder8 net _015_, b[2] rising to sum[7]). The 24 arrivals are listed below.
 
