@@ -1408,7 +1408,7 @@ On the CI sample's mapping, in the CI run of commit 6bd1352, ABC has clkinv_8 as
      - -0.35
      - -1.78
 
-The worst error is again 9.45%, on parity8 from d[3] rising to p, whose six arrivals are the same as on the whole library. The worst arrival from the own arcs is 7.32% (compare4 b[2] rising to gt). OpenSTA is faster than ngspice on every arrival of compare4, by up to 6.97%, and slower on 8 of the 24 arrivals in all.
+The worst error of the compared paths is again 9.45%, on parity8 from d[3] rising to p, whose six arrivals are the same as on the whole library. The worst arrival from the own arcs is 7.32% (compare4 b[2] rising to gt). OpenSTA is faster than ngspice on every arrival of compare4, by up to 6.97%, and slower on 8 of the 24 arrivals in all.
 
 Both configurations give the same worst path, parity8 from d[3] rising to p, with the same figures at every stage. It is listed below, each stage with its delay and the transition at its output.
 
@@ -1581,7 +1581,7 @@ The charge to the delay threshold misses the bound of 10% on the CI sample's map
      - 33.85
      - 40.02
 
-Three limits remain in these runs. First, the worst arrival lies 0.55 points inside the bound on both mappings. Second, on both it is parity8 from d[3] rising to p at +9.45%, which comes from OpenSTA's slew merge and not from the pin capacitance. The first stage's transition is 121.41 ps in OpenSTA against 51.97 ps in ngspice, the path along its own arcs is at -1.33%, and the merge makes 114.1% of OpenSTA's error. Third, in the delay-threshold run the stage of nand2_1 with its output rising into clkinv_8 A (instance _53_ of compare4) is 68.0 ps fast in OpenSTA, 201.87 ps against 269.89 ps. Its own arc gives the same delay, so the merge plays no part there, and its input transition, from the nand2_1 stage before it, is 111.82 ps in OpenSTA against 165.65 ps in ngspice. Whether that stage holds under the written definition is not known from these runs.
+Three limits remain in these runs. First, the worst compared arrival lies 0.55 points inside the bound on both mappings. Second, on both it is parity8 from d[3] rising to p at +9.45%, which comes from OpenSTA's slew merge and not from the pin capacitance. The first stage's transition is 121.41 ps in OpenSTA against 51.97 ps in ngspice, the path along its own arcs is at -1.33%, and the merge makes 114.1% of OpenSTA's error. Third, in the delay-threshold run the stage of nand2_1 with its output rising into clkinv_8 A (instance _53_ of compare4) is 68.0 ps fast in OpenSTA, 201.87 ps against 269.89 ps. Its own arc gives the same delay, so the merge plays no part there, and its input transition, from the nand2_1 stage before it, is 111.82 ps in OpenSTA against 165.65 ps in ngspice. Whether that stage holds under the written definition is not known from these runs.
 
 11 First-order arc estimates
 ============================
