@@ -156,7 +156,7 @@ A state that still misses half of the allowance after the last pass is left out 
 
 The ``rise_capacitance`` and ``fall_capacitance`` of an input pin are its input charge between the 20% and 80% crossings of that edge, over 0.6 VDD. They are taken at the fourth slew of the kit's index_1 (0.1225 ns, a ramp of slew / 0.6) with every output at the fourth load of the kit cell's own index_2, so that a refined index never moves them. Each pin is run in every state of the other inputs, all 2^(n-1) of them whether the pin's arc is sensitised or not, and the largest charge over those states is written for each edge. ``capacitance`` is the mean of the two. One deck a cell measures them (``ebbcurrent/decks/cell_pins.sp``), with one transient for each pin, state and edge.
 
-OpenSTA 3.1.0 loads a driver with the Liberty pin capacitance of each receiver alone, in every delay calculator, and reads ``receiver_capacitance`` without using it. It passes the driver's transition on to the next stage as that stage's input transition. Up to commit a65bb60 the written value was the charge from the start of the edge to the delay threshold, over half of VDD. That value gave a driver into a Miller receiver a transition that was too fast. In the delay-threshold run of section 10.1, on the CI sample's mapping, nand2_1 falling into clkinv_8 A has a transition of 100.2 ps in OpenSTA against 151.0 ps in ngspice, and the stages after it are timed fast. The charge between the slew thresholds is the mean capacitance that the pin presents while its input crosses the slew window, which is the window in which the driver's transition is measured. Liberty has no state on a pin capacitance, so the largest over the states is written, which errs toward a slow driver.
+OpenSTA 3.1.0 loads a driver with the Liberty pin capacitance of each receiver alone, in every delay calculator, and reads ``receiver_capacitance`` without using it. It passes the driver's transition on to the next stage as that stage's input transition. Up to commit a65bb60 the written value was the charge from the start of the edge to the delay threshold, over half of VDD. That value gave a driver into a Miller receiver a transition that was too fast. In the delay-threshold run of section 10.1, on the CI sample's mapping, nand2_1 falling into clkinv_8 A has a transition of 100.2 ps in OpenSTA against 151.0 ps in ngspice, and the stages after it are timed fast. The charge between the slew thresholds is the mean capacitance that the pin presents while its input crosses the slew window, which is the window in which the driver's transition is measured. Liberty has no state on a pin capacitance, so the largest over the states is written. That errs toward a slow driver only at the slew of the measurement. A Miller receiver draws more between the slew thresholds under a slower edge, because its output then switches while its input is still inside the window, so the written value is less than what clkinv_8 A draws from a weak, slow driver, and the path from nor3_1 C falling into two clkinv_8 named at the end of this section is timed fast.
 
 The written values of the 18 input pins, from ``python -m ebbcurrent run --corner tt`` at commit 9fd2b2e, are listed below. Beside them stand the pins bench's whole charge over the swing, the sum of Cg W of the devices whose gates the pin drives and the ratio of the two, from ``make full`` at the same commit.
 
